@@ -12,7 +12,7 @@ iiref irefsup iref 10u
 riref irefsup iref 10meg
 
 xdut vdd 0 iref pd tm inj neg qsel inip inqp inin inqn outip outin outqp outqn cmphi cmplo
-+ vgb mixen inip inin inqp inqn csi csi csq csq cowbiq_bb
++ vgb mixen inip inin inqp inqn csi csi csq csq xip xin xqp xqn cowbiq_bb
 cadc1 outip 0 0.5p
 cadc2 outin 0 0.5p
 cadc3 outqp 0 0.5p
@@ -23,13 +23,14 @@ cadc4 outqn 0 0.5p
 
 * OUTPUT CONDUCTANCE
 * With g0run=1 both I inputs go to AC ground and a differential current drives the I
-* outputs, so Re(Y) at an output is (1 + g0)/RT. RT comes from xref, which has its
-* squares at ten times its width and reads 0.2 % lower.
+* TIA outputs ahead of Ro, so Re(Y) there is (1 + g0)/RT less the small real part of the
+* Ro and Co branch. RT comes from xref, which has its squares at ten times its width and
+* reads 0.2 % lower.
 .param g0run=0
 cg0p inip 0 {g0run ? 1 : 1e-18}
 cg0n inin 0 {g0run ? 1 : 1e-18}
-iyp 0 outip dc 0 ac {g0run} 0
-iyn 0 outin dc 0 ac {g0run} 180
+iyp 0 xip dc 0 ac {g0run} 0
+iyn 0 xin dc 0 ac {g0run} 180
 xref rref 0 0 rppd w=10u l=190u
 vref rref 0 0.1
 
@@ -98,7 +99,7 @@ op
 let rt = 1.002*0.1/abs(i(vref))
 set rtv = $&rt
 ac lin 1 1e6 1e6
-let g0 = $rtv*real(1/v(outip)) - 1
+let g0 = $rtv*real(1/v(xip)) - 1
 echo "g0 = $&g0"
 * the figures stand only if both channels of both sidebands were measured
 if $runs = 4

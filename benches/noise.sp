@@ -12,7 +12,7 @@ iiref irefsup iref 10u
 riref irefsup iref 10meg
 
 xdut vdd 0 iref pd tm inj neg qsel inip inqp inin inqn outip outin outqp outqn cmphi cmplo
-+ vgb mixen inip inin inqp inqn csi csi csq csq cowbiq_bb
++ vgb mixen inip inin inqp inqn csi csi csq csq xip xin xqp xqn cowbiq_bb
 cadc1 outip 0 0.5p
 cadc2 outin 0 0.5p
 cadc3 outqp 0 0.5p

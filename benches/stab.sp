@@ -15,7 +15,7 @@ riref irefsup iref 10meg
 * differential loop; its CMFB is broken at the amplifier input cgi. Every other loop is
 * closed.
 xdut vdd 0 iref pd tm inj neg qsel inip inqp inin inqn outip outin outqp outqn cmphi cmplo
-+ vgb mixen gip gin inqp inqn csi cgi csq csq cowbiq_bb
++ vgb mixen gip gin inqp inqn csi cgi csq csq xip xin xqp xqn cowbiq_bb
 cadc1 outip 0 0.5p
 cadc2 outin 0 0.5p
 cadc3 outqp 0 0.5p

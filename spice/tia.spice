@@ -1,33 +1,37 @@
-.subckt tia VDD VSS INP INN GP GN OUTP OUTN CMS CMG VCM VPRE PD PDB BYP
+.subckt tia VDD VSS INP INN GP GN XP XN OUTP OUTN CMS CMG VCM VPRE PD PDB BYP
 
 * SUPPLY HEADER
-xhdr  vsp VPRE  VDD VDD sg13_lv_pmos w=51u l=0.13u ng=17 ; 17 of 20 header fingers, triode at slow
-xtrim vsp vtrim VDD VDD sg13_lv_pmos w=9u  l=0.13u ng=3  ; 3 of 20, the CMFB trims +-15 %
-xvsp  vsp PD    VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; defines vsp in power-down
+xhdr  vsp VPRE  VDD VDD sg13_lv_pmos w=123u l=0.13u ng=41 ; 41 of 48 header fingers, triode at slow
+xtrim vsp vtrim VDD VDD sg13_lv_pmos w=21u l=0.13u ng=7   ; 7 of 48, the CMFB trims +-15 %
+xvsp  vsp PD    VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; defines vsp in power-down
 
 * P HALF
-xpp  OUTP GP vsp vsp sg13_lv_pmos w=90u l=0.5u ng=10  ; at 0.5u the threshold is lower than at minimum L
-xnp  OUTP GP VSS VSS sg13_lv_nmos w=14u l=0.5u ng=10  ; gm with the PMOS about 2.9m, G near 14
-xrtp OUTP INP VSS rppd w=1u l=19u                      ; RT 4.95k
-xcip INP VSS cap_cmim w=89.4u l=89.4u                   ; Cin 12p
-xclp OUTP VSS cap_cmim w=34.6u l=34.6u                  ; CL 1.8p, ADC 0.5p and wiring 0.2p
-xbyp OUTP BYP INP VSS sg13_lv_nmos w=40u l=0.13u ng=8  ; RT bypass, a few hundred ohm even at slow
-xdmp INP bypb INP VSS sg13_lv_nmos w=20u l=0.13u ng=4   ; dummy, takes back the bypass charge at INP
-xclmp OUTP PD VSS VSS sg13_lv_nmos w=1u l=0.13u         ; power-down clamp
+xpp  XP GP vsp vsp sg13_lv_pmos w=216u l=0.5u ng=24  ; at 0.5u the threshold is lower than at minimum L
+xnp  XP GP VSS VSS sg13_lv_nmos w=33.6u l=0.5u ng=24 ; gm with the PMOS about 5.8m, G near 28
+xrtp XP INP VSS rppd w=1u l=19u                       ; RT 4.95k
+xcip INP VSS cap_cmim w=94u l=94u                      ; Cin 13.3p
+xclp XP VSS cap_cmim w=39u l=39u                       ; CL 2.3p
+xrop XP OUTP VSS rppd w=1u l=8.25u                    ; Ro 2.15k, third pole with Co and the ADC
+xcop OUTP VSS cap_cmim w=23.8u l=23.8u                 ; Co 0.85p
+xbyp XP BYP INP VSS sg13_lv_nmos w=40u l=0.13u ng=8   ; RT bypass, a few hundred ohm even at slow
+xdmp INP bypb INP VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; dummy, takes back the bypass charge at INP
+xclmp XP PD VSS VSS sg13_lv_nmos w=1u l=0.13u          ; power-down clamp
 
 * N HALF
-xpn  OUTN GN vsp vsp sg13_lv_pmos w=90u l=0.5u ng=10
-xnn  OUTN GN VSS VSS sg13_lv_nmos w=14u l=0.5u ng=10
-xrtn OUTN INN VSS rppd w=1u l=19u
-xcin INN VSS cap_cmim w=89.4u l=89.4u
-xcln OUTN VSS cap_cmim w=34.6u l=34.6u
-xbyn OUTN BYP INN VSS sg13_lv_nmos w=40u l=0.13u ng=8
+xpn  XN GN vsp vsp sg13_lv_pmos w=216u l=0.5u ng=24
+xnn  XN GN VSS VSS sg13_lv_nmos w=33.6u l=0.5u ng=24
+xrtn XN INN VSS rppd w=1u l=19u
+xcin INN VSS cap_cmim w=94u l=94u
+xcln XN VSS cap_cmim w=39u l=39u
+xron XN OUTN VSS rppd w=1u l=8.25u
+xcon OUTN VSS cap_cmim w=23.8u l=23.8u
+xbyn XN BYP INN VSS sg13_lv_nmos w=40u l=0.13u ng=8
 xdmn INN bypb INN VSS sg13_lv_nmos w=20u l=0.13u ng=4
-xclmn OUTN PD VSS VSS sg13_lv_nmos w=1u l=0.13u
+xclmn XN PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * CM SENSE
-xrcp OUTP CMS VSS rppd w=0.5u l=195u                    ; RCM 100k, 0.05 of g0
-xrcn OUTN CMS VSS rppd w=0.5u l=195u
+xrcp XP CMS VSS rppd w=0.5u l=195u                    ; RCM 100k
+xrcn XN CMS VSS rppd w=0.5u l=195u
 
 * CMFB AMPLIFIER
 * GP, GN and CMG are the amplifier inputs, wired to INP, INN and CMS one level up, so a

@@ -7,13 +7,14 @@
 * VGB plus 0.61 VDD, the coupled LO pulse measured at typical (0.64 slow, 0.59 fast).
 * The Norton currents take magnitude ain and the phases of sideband sb (1 above the LO,
 * -1 below). rnoisy=0 takes the LNTA resistor noise out, which
-* belongs to the LNTA.
+* belongs to the LNTA. srcon=0 holds the switches off, leaving the TIA inputs unloaded.
 .param flo=2e9
 .param crf={0.2p+55f+35f}
 .param gcs={flo*crf}
 .param von={0.61*vdd}
+.param srcon=1
 
-bgate gon 0 v=v(vgb)+{von}
+bgate gon 0 v={srcon}*(v(vgb)+{von})
 
 xs0 inip gon n0 0 sg13_lv_nmos w=20u l=0.13u ng=10
 rn0 n0 r0 8k noisy={rnoisy}

@@ -32,6 +32,9 @@ ipt 0 gip dc 0 ac {it}
 vptn gin inin dc 0 ac {-vt}
 iptn 0 gin dc 0 ac {-it}
 vpc cgi csi dc 0 ac {vc}
+.param zrun=0
+izp 0 inip dc 0 ac {zrun} 0
+izn 0 inin dc 0 ac {zrun} 180
 ipc 0 cgi dc 0 ac {ic}
 
 .control
@@ -99,6 +102,7 @@ foreach k 1 2
   let fc_mhz = fc/1e6
   if $k = 1
     echo "tia loop: $&t0_db dB at 10 kHz, crossover $&fc_mhz MHz"
+    echo "tia_loop_db = $&t0_db"
     echo "tia_pm_deg = $&pm"
     wrdata loop_tia tdb ph
   else
@@ -107,5 +111,21 @@ foreach k 1 2
     wrdata loop_cmfb tdb ph
   end
 end
+
+* INPUT IMPEDANCE
+* Both loops closed and the mixer's switches held off, a differential test current into the
+* I inputs; a half's input impedance at 1 MHz against the 1/(f_lo crf) of the RF node.
+alterparam vt=0
+alterparam it=0
+alterparam vc=0
+alterparam ic=0
+alterparam srcon=0
+alterparam zrun=1
+reset
+ac lin 1 1e6 1e6
+let zin = mag(v(inip))
+let zrf = 1/(2e9*0.29e-12)
+echo "zin_ohm = $&zin"
+echo "input impedance at 1 MHz $&zin ohm a half, RF node $&zrf ohm"
 .endc
 .end

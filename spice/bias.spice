@@ -1,4 +1,4 @@
-.subckt bias VDD VSS PD TMODE VCM VPRE VGB MIXEN TEN PDB PDI BYP
+.subckt bias VDD VSS PD TMODE VCM VPRE VGB MIXEN TEN PDB PDI BYP CSI CSQ
 
 * CONTROL LOGIC
 xi1p pdb0 PD  VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -72,14 +72,38 @@ xng  ng2 ng2 VSS VSS sg13_lv_nmos w=2u l=0.5u           ; a VCM diode under the 
 xcg  VGB VSS cap_cmim w=25u l=25u                        ; absorbs LO kick through Rb
 xd5  VGB mixb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* RT BYPASS TIMER
-* About 100 ns after the bias is up, so each TIA half self-biases first.
+* RT BYPASS RELEASE
+* The bypass holds until both channels have nearly charged to their operating point, seen
+* at the CM sense nodes CSI and CSQ. The two sense devices in series conduct as the lower
+* of the two and trip 50 to 65 mV below VCM (DC, tt, slow and fast), far enough below the
+* level that the channels settle to in bypass (3 to 8 mV above VCM) that no mismatch can
+* stop the release. The release then waits about 50 ns more. In that time each half
+* settles the rest in bypass, and the LNTA's coupling capacitor at RF, which charges to
+* VCM through the LNTA's output resistance after power-down (10 pF and 2k on the bench),
+* draws its current from the diode-connected inverters instead of through RT, where it
+* would lift the output CM. Once released, the latch holds until power-down, so the charge
+* that the bypass switches return can't bring the bypass back.
+xra  rdya CSI  rdys VSS sg13_lv_nmos w=6u l=2u
+xrb  rdys CSQ  VSS  VSS sg13_lv_nmos w=6u l=2u
+xrc  rdy  VCM  VSS  VSS sg13_lv_nmos w=2u l=2u           ; the VCM density sets the current
+xrd  rdya rdya VDD  VDD sg13_lv_pmos w=8u l=2u
+xre  rdy  rdya VDD  VDD sg13_lv_pmos w=8u l=2u
+xrf  rdy  dlb  VDD  VDD sg13_lv_pmos w=0.5u l=2u         ; latch, weaker than the reset
+xd6  rdy  PDI  VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; not ready in power-down
+xd10 rdya PDB  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u      ; defines the mirror in power-down
+
+* watchdog, releases the bypass after about 300 ns even if the detector never trips
 xpt  nt1 vbp VDD VDD sg13_lv_pmos w=1u l=1u              ; a quarter unit of current
 xpts dly PDI nt1 VDD sg13_lv_pmos w=1u l=0.13u
-xct  dly VSS cap_cmim w=19u l=19u                        ; 0.55p
-xd6  dly PDI VSS VSS sg13_lv_nmos w=1u l=0.13u
-xb1p dlb dly VDD VDD sg13_lv_pmos w=1u l=0.13u
-xb1n dlb dly VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xct  dly VSS cap_cmim w=25u l=25u                        ; 0.94p
+xd11 dly PDI VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* release delay, NOR of ready and watchdog
+xb1p  dlb rdy nb1 VDD sg13_lv_pmos w=2u l=0.13u
+xb1p2 nb1 dly VDD VDD sg13_lv_pmos w=2u l=0.13u
+xb1n  dlb rdy VSS VSS sg13_lv_nmos w=0.5u l=10u          ; a few uA into the delay capacitor
+xb1n2 dlb dly VSS VSS sg13_lv_nmos w=0.5u l=10u
+xcd   dlb VSS cap_cmim w=18u l=18u                       ; 0.49p, about 50 ns
 xb2p byb dlb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xb2n byb dlb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xb3p BYP byb VDD VDD sg13_lv_pmos w=4u l=0.13u

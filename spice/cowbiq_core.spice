@@ -6,7 +6,7 @@
 .subckt cowbiq_bb VDD VSS IREF PD TMODE INJEN INJNEG QSEL INIP INQP ININ INQN
 + OUTIP OUTIN OUTQP OUTQN CMPHI CMPLO VGB MIXEN GIP GIN GQP GQN CSI CGI CSQ CGQ
 + XIP XIN XQP XQN
-xbias VDD VSS PD TMODE vcm vpre VGB MIXEN ten pdb pdi byp bias
+xbias VDD VSS PD TMODE vcm vpre VGB MIXEN ten pdb pdi byp CSI CSQ bias
 xti   VDD VSS INIP ININ GIP GIN XIP XIN OUTIP OUTIN CSI CGI vcm vpre pdi pdb byp tia
 xtq   VDD VSS INQP INQN GQP GQN XQP XQN OUTQP OUTQN CSQ CGQ vcm vpre pdi pdb byp tia
 xinj  VDD VSS IREF ten INJEN INJNEG INIP ININ INQP INQN vnref injector

@@ -14,7 +14,8 @@ xclp XP VSS cap_cmim w=39u l=39u                       ; CL 2.3p
 xrop XP OUTP VSS rppd w=1u l=8.25u                    ; Ro 2.15k, third pole with Co and the ADC
 xcop OUTP VSS cap_cmim w=23.8u l=23.8u                 ; Co 0.85p
 xbyp XP BYP INP VSS sg13_lv_nmos w=40u l=0.13u ng=8   ; RT bypass, a few hundred ohm even at slow
-xdmp INP bypb INP VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; dummy, takes back the bypass charge at INP
+xdmp INP bypb INP VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; half-size dummies take back the bypass
+xdxp XP bypb XP VSS sg13_lv_nmos w=20u l=0.13u ng=4    ; charge that each side gets at release
 xclmp XP PD VSS VSS sg13_lv_nmos w=1u l=0.13u          ; power-down clamp
 
 * N HALF
@@ -27,6 +28,7 @@ xron XN OUTN VSS rppd w=1u l=8.25u
 xcon OUTN VSS cap_cmim w=23.8u l=23.8u
 xbyn XN BYP INN VSS sg13_lv_nmos w=40u l=0.13u ng=8
 xdmn INN bypb INN VSS sg13_lv_nmos w=20u l=0.13u ng=4
+xdxn XN bypb XN VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xclmn XN PD VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * CM SENSE

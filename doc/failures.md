@@ -54,3 +54,18 @@ bench and corner that showed them; all are schematic runs.
 
 ## Test current mirrors
 - Plain 8u/8u NMOS mirrors moved 2 % per 100 mV of drain voltage, several percent of It over the drain range that the TIA inputs see. Every NMOS mirror on the reference is a self-cascode pair.
+
+## Filter edges at the temperature ends
+- Seen: atten80 16.02 dB at fast and -40 C and droop -2.68 dB at slow and 85 C (bb with `--at temp`), corners that the locked rows do not run.
+- Cause: with G near 12 the RF node's switched capacitance (about 1.7 kOhm at each input) loaded the TIA input, split Q between the sidebands (0.65 and 0.92) and left 0.3 dB between the RT C spread of the process and the three edges.
+- Fix: G near 28 from 2.4 times wider inverter devices at the same density, and a third pole (Ro 2.15 kOhm and Co 0.85 pF after CL). Cin and CL were re-centred on the loaded transfer function and then on bb at slow and fast, each at -40 and 85 C.
+
+## Output conductance read through Ro
+- Seen: bb printed g0 = -0.006 once Ro was in place.
+- Cause: the bench drove the output pins, behind Ro and Co, and read Re(Y) there as if it were the TIA output.
+- Fix: the baseband subcircuit brings the TIA outputs out as XIP..XQN, and bb drives those.
+
+## Bypass released into a charging coupling capacitor
+- Seen: with the bypass ended by a detector as soon as the channels reached VCM, the output CM rose 15 to 20 mV above its settled value 20 ns after the release and took 50 ns to come back (rx, scratch runs at tt and slow), so wake_cm came out 20 to 40 ns later than with the old timer.
+- Cause: the LNTA's 10 pF coupling capacitor charges to VCM through the LNTA's 2 kOhm after every power-down. At the release it still drew 20 uA, a quarter through each input, and through RT that lifts each output by I RT.
+- Fix: the release waits about 50 ns after the detector trips, while the diode-connected halves supply that current. A watchdog of about 300 ns releases the bypass if the detector never trips.

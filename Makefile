@@ -24,7 +24,7 @@ sim-all:
 	  for corner in tt slow fast; do $(SIM) $$bench --corner $$corner || exit 1; done; \
 	done
 
-# The receive run at slow, taken to 3 us, against the settled values of the 0.9 us run.
+# The receive run at slow, taken to 3 us, against the settled values of the 0.65 us run.
 rx-long:
 	$(SIM) rx_long --corner slow
 

@@ -44,7 +44,7 @@ cadc4 outqn 0 0.5p
 .control
 set num_threads=1
 save outip outin outqp outqn vdd vdd#branch
-tran 50p 0.9u
+tran 50p 0.65u
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

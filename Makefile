@@ -1,7 +1,7 @@
 CONFIG := signoff/cowbiq.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: rx test unit signoff sim-all rx-long selftest-sweep selftest-corners clean
+.PHONY: rx test unit signoff sim-all rx-long selftest-sweep selftest-corners crossed clean
 
 # MAIN JOB
 rx:
@@ -36,6 +36,15 @@ selftest-sweep:
 selftest-corners:
 	$(SIM) selftest --corner slow --out build/selftest-slow
 	$(SIM) selftest --corner fast --out build/selftest-fast
+
+# Each block's shortest bench at the crossings of process, passives, supply and temperature
+# that the locked corners leave out (runs/crossed.toml).
+CROSSED := slow_hot,slow_high,fast_cold,fast_hot_low,fast_cold_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold,tt_cold,tt_hot
+crossed:
+	for bench in bb stab startup pd; do \
+	  signoff sim runs/crossed.toml $$bench --corner $(CROSSED) --out build/crossed/$$bench || exit 1; \
+	done
+	signoff sim runs/crossed.toml selftest --corner $(CROSSED) --samples 1 --out build/crossed/selftest
 
 clean:
 	rm -rf build

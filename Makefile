@@ -1,7 +1,7 @@
 CONFIG := signoff/cowbiq.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: rx test unit signoff sim-all rx-long selftest-sweep selftest-corners clean
+.PHONY: rx test unit signoff sim-all rx-long selftest-sweep selftest-corners blocks clean
 
 # MAIN JOB
 rx:
@@ -20,7 +20,7 @@ signoff:
 # LONGER RUNS
 # Each bench at each corner, one at a time, as a designer would while working.
 sim-all:
-	for bench in rx bb noise pd stab startup selftest; do \
+	for bench in rx bb noise pd stab startup selftest match; do \
 	  for corner in tt slow fast; do $(SIM) $$bench --corner $$corner || exit 1; done; \
 	done
 
@@ -34,8 +34,12 @@ selftest-sweep:
 
 # The self-test with 20 mismatch samples at slow and at fast; signoff run holds it at tt.
 selftest-corners:
-	$(SIM) selftest --corner slow --out build/selftest-slow
-	$(SIM) selftest --corner fast --out build/selftest-fast
+	$(SIM) selftest --corner slow -j 3 --out build/selftest-slow
+	$(SIM) selftest --corner fast -j 3 --out build/selftest-fast
+
+# The block benches in benches/blocks at typical.
+blocks:
+	$(SIM) mixer_tb injector_tb window_tb --corner tt -j 3 --out build/blocks
 
 clean:
 	rm -rf build

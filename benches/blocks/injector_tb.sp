@@ -1,19 +1,10 @@
 injector block bench: test currents into the four TIA inputs held at VCM
 
-* Corner setup. tt is below. For slow use mos_ss, res_wcs, cap_wcs, vdd=1.08,
-* vcm=0.50 and .temp -40. For fast use mos_ff, res_bcs, cap_bcs, vdd=1.32,
-* vcm=0.40 and .temp 85. For mismatch load mos_tt_mismatch and res_typ_mismatch
-* and change the seed.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2 vcm=0.45
-.temp 27
+* vcm is the VCM of the bias block at tt (0.47 V at slow). The deck sets it after signoff's
+* parameters, so change it here to run another corner.
+.param vcm=0.42
 .option method=gear reltol=1e-4
-.option seed=1
 .option noinit
-
-.include ../../spice/injector.spice
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -1,16 +1,8 @@
-* mixer_tb: four LO drivers into the mixer, gate levels, switch stress, Ron, phase gap, driver power
+mixer block bench: four LO drivers into the mixer, gate levels, switch stress, Ron, phase gap, driver power
 
-* MODELS
-* Typical as written. For slow use mos_ss, res_wcs and cap_wcs with .temp -40, vdd=1.08 and
-* vcm=0.50. For fast use mos_ff, res_bcs and cap_bcs with .temp 85, vdd=1.32 and vcm=0.40.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.temp 27
-.param vdd=1.2 vcm=0.45 vgb='vcm+0.3'
-
-.include ../../spice/lodrv.spice
-.include ../../spice/mixer.spice
+* vcm is the VCM of the bias block at tt (0.47 V at slow). The deck sets it after signoff's
+* parameters, so change it here to run another corner.
+.param vcm=0.42 vgb='vcm+0.3'
 
 .option method=gear reltol=1e-4
 

@@ -1,19 +1,9 @@
 window block bench: edges of the self-test window against a slow differential ramp
 
-* Corner setup. tt is below. For slow use mos_ss, res_wcs, cap_wcs, vdd=1.08,
-* vcm=0.50 and .temp -40. For fast use mos_ff, res_bcs, cap_bcs, vdd=1.32,
-* vcm=0.40 and .temp 85. For mismatch load mos_tt_mismatch and res_typ_mismatch
-* and change the seed.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2 vcm=0.45
-.temp 27
+* vcm is the VCM of the bias block at tt (0.47 V at slow). The deck sets it after signoff's
+* parameters, so change it here to run another corner.
+.param vcm=0.42
 .option method=gear reltol=1e-4
-.option seed=1
-
-.include ../../spice/injector.spice
-.include ../../spice/window.spice
 
 * SUPPLIES AND REFERENCE
 * VNREF comes from the injector's own diode, with the injector idle.
@@ -36,7 +26,7 @@ rinjneg injneg_drive injneg 1k
 * TIA OUTPUTS
 * The ramp is the wanted differential d. sign_i and sign_q set which output of
 * each channel goes up, the unselected channel gets the opposite sign so that a
-* wrong mux selection fails. Each output has the 400 ohm of a TIA half.
+* wrong mux selection fails. Each output has the 160 ohm of a TIA half ahead of Ro.
 vramp ramp 0 pwl(0 0.15 1u 0.15 21u 0.42 41u 0.15)
 vsign_i sign_i 0 pwl(0 1 1 1)
 vsign_q sign_q 0 pwl(0 -1 1 -1)
@@ -44,10 +34,10 @@ bdrv_ip drv_ip 0 v = v(vcm) - v(sign_i)*v(ramp)/2
 bdrv_in drv_in 0 v = v(vcm) + v(sign_i)*v(ramp)/2
 bdrv_qp drv_qp 0 v = v(vcm) - v(sign_q)*v(ramp)/2
 bdrv_qn drv_qn 0 v = v(vcm) + v(sign_q)*v(ramp)/2
-rout_ip drv_ip outip_src 400
-rout_in drv_in outin_src 400
-rout_qp drv_qp outqp_src 400
-rout_qn drv_qn outqn_src 400
+rout_ip drv_ip outip_src 160
+rout_in drv_in outin_src 160
+rout_qp drv_qp outqp_src 160
+rout_qn drv_qn outqn_src 160
 vam_ip outip_src outip 0
 vam_in outin_src outin 0
 vam_qp outqp_src outqp 0
@@ -65,8 +55,8 @@ xrunit runit 0 0 rppd w=1u l=9.5u
 .control
 set num_threads=1
 
-* Reference: d0 = 265.4 mV, the test-mode output of the whole macro at typical
-* (Zt 8.77k, It 30.3 uA).
+* Reference: d0 = 281.7 mV, the test-mode output of the whole macro at typical
+* (Zt 9.28k, It 30.4 uA).
 * The second dB figure also divides out the rppd unit at this corner over its tt
 * value of 2511 ohm, since the window is meant to follow rppd as Zt does.
 op
@@ -122,10 +112,10 @@ foreach qsel_text 0 1
       let edge_hi = (hi_up + hi_dn)/2*1e3
       let skew_lo = (lo_up - lo_dn)/2*1e3
       let skew_hi = (hi_up - hi_dn)/2*1e3
-      let db_lo = 20*log10(edge_lo/265.4)
-      let db_hi = 20*log10(edge_hi/265.4)
-      let db_lo_r = 20*log10(edge_lo/265.4*2511/$runit)
-      let db_hi_r = 20*log10(edge_hi/265.4*2511/$runit)
+      let db_lo = 20*log10(edge_lo/281.7)
+      let db_hi = 20*log10(edge_hi/281.7)
+      let db_lo_r = 20*log10(edge_lo/281.7*2511/$runit)
+      let db_hi_r = 20*log10(edge_hi/281.7*2511/$runit)
       let units_lo = edge_lo*1e-3/(10e-6*$runit)
       let units_hi = edge_hi*1e-3/(10e-6*$runit)
       echo "EDGE qsel=$qsel_text injneg=$neg_text lo $&edge_lo mV $&db_lo dB ($&db_lo_r dB re rppd, $&units_lo units, skew $&skew_lo mV)"
@@ -137,13 +127,13 @@ foreach qsel_text 0 1
   end
 end
 
-* Settling. d is 270 mV when TEN rises at 1 us, steps to +2.5 dB at 3 us and to
-* -2.6 dB at 5 us, and returns to 270 mV at 7 us with INJNEG and the sign of the
+* Settling. d is 282 mV when TEN rises at 1 us, steps to +2.5 dB at 3 us and to
+* -2.6 dB at 5 us, and returns to 282 mV at 7 us with INJNEG and the sign of the
 * I channel flipped together. At 9 us QSEL selects the Q channel, which reads -d,
 * so CMPLO must fall. The levels scale with rppd, so the overdrive is about 6%
 * of the edge at every corner. Each figure is the time from the event to the
 * last crossing of either output, and the final states follow.
-let d_mid = 0.27*$runit/2511
+let d_mid = 0.282*$runit/2511
 let d_above = 1.333*d_mid
 let d_below = 0.741*d_mid
 alter @vqsel[pwl] = [ 0 0 9u 0 9.001u $vdd_value ]

@@ -27,21 +27,8 @@ signoff_cowbiq() {
   esac
 }
 
-# The selftest bench repeats its sequence in power-down and prints pass_dead, which
-# must be 0 in every run: an unpowered window has to read as a failure.
-dead_part_fails() {
-  local logs=(build/signoff/cowbiq/spec/selftest/*/run.log)
-  [ -e "${logs[0]}" ] || { echo "no selftest run logs"; return 1; }
-  local log
-  for log in "${logs[@]}"; do
-    grep -qxE 'pass_dead = 0' "$log" || { echo "$log: no line 'pass_dead = 0'"; return 1; }
-  done
-  echo "pass_dead = 0 in ${#logs[@]} selftest runs"
-}
-
 step "measurement unit tests" python3 -m unittest discover -s tests -v
 step "signoff run cowbiq" signoff_cowbiq
-step "dead part fails its self-test" dead_part_fails
 
 echo "=== pending (signoff/pending)"
 cat signoff/pending

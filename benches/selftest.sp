@@ -19,9 +19,11 @@ rinj  injs  inj  100
 rneg  negs  neg  100
 rqs   qsels qsel 100
 
-* forced output current, rising from -isw to +isw over 3 us, then back
-.param isw=150u
-isweep outip outin pwl(0 0 2.6u 0 2.7u {-isw} 5.7u {isw} 8.7u {-isw} 8.8u 0)
+* Extra differential input current, rising from -isw to +isw over 3 us, then back, so d
+* sweeps from half to one and a half times It Zt. It goes into the TIA inputs, where d
+* follows it through Zt whatever the output resistance of the TIA.
+.param isw=15u
+isweep xdut.inin xdut.inip pwl(0 0 2.6u 0 2.7u {-isw} 5.7u {isw} 8.7u {-isw} 8.8u 0)
 
 viref irefsup 0 1.2
 iiref irefsup iref 10u
@@ -49,7 +51,7 @@ vref rref 0 0.1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vdd outip outin outqp outqn cmphi cmplo xdut.inip xdut.inin vref#branch
+save vdd outip outin outqp outqn cmphi cmplo xdut.inip xdut.inin xdut.xip xdut.xin vref#branch
 tran 1n 9u
 
 * FUNCTION
@@ -71,7 +73,7 @@ echo "pass = $&inside"
 * zttyp is the datasheet transimpedance at typical, the differential DC figure in test
 * mode. Each corner's figure is zttyp scaled by the rppd drift of that corner. All of It
 * crosses RT at DC, because the open mixer leaves the input no other path.
-let zttyp = 8770
+let zttyp = 9280
 let rcorner = 0.1/abs(i(vref)[0])
 let scale = rcorner/4941
 let rt = rcorner*1.002
@@ -91,14 +93,17 @@ echo "zt_err_db = $&zt_db"
 
 * EDGES
 * Up and down through each edge; the mean of the two crossings cancels the comparator delay.
+* The window reads the TIA outputs ahead of Ro, so d is taken there while it moves. At DC it
+* equals the output difference.
+let dx = v(xdut.xin)-v(xdut.xip)
 meas tran tlo_up when v(cmplo)=$halfv rise=1 from=2.7u to=5.7u
 meas tran thi_up when v(cmphi)=$halfv rise=1 from=2.7u to=5.7u
 meas tran tlo_dn when v(cmplo)=$halfv fall=1 from=5.7u to=8.7u
 meas tran thi_dn when v(cmphi)=$halfv fall=1 from=5.7u to=8.7u
-meas tran dlo_up find d at=tlo_up
-meas tran dlo_dn find d at=tlo_dn
-meas tran dhi_up find d at=thi_up
-meas tran dhi_dn find d at=thi_dn
+meas tran dlo_up find dx at=tlo_up
+meas tran dlo_dn find dx at=tlo_dn
+meas tran dhi_up find dx at=thi_up
+meas tran dhi_dn find dx at=thi_dn
 let vlo = (dlo_up+dlo_dn)/2
 let vhi = (dhi_up+dhi_dn)/2
 let vlo_mv = vlo*1000

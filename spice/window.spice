@@ -58,22 +58,22 @@ xpoff pbias TEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * IREF into the top of every string, so all four outputs carry the same DC load.
 * Only the taps of the low output are used. At slow near the upper edge the
 * string of the high output runs out of headroom and takes about 8 uA, which
-* moves d by under 1 mV through the 400 ohm of a TIA half.
+* moves d by under 1 mV through the 160 ohm of a TIA half.
 xsrc_ip ip_hi pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2
 xsrc_in in_hi pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2
 xsrc_qp qp_hi pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2
 xsrc_qn qn_hi pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2
-* 8.23 and 4.84 RT units in one instance each, which centres the window on the
-* test-mode transimpedance of 8.77k at 30 uA. Each instance carries two heads
-* (70 ohm) against the units' 2 per unit, made up in its length.
-xlo_ip OUTIP ip_lo VSS rppd w=1u l=80.19u
-xhi_ip ip_lo ip_hi VSS rppd w=1u l=47.06u
-xlo_in OUTIN in_lo VSS rppd w=1u l=80.19u
-xhi_in in_lo in_hi VSS rppd w=1u l=47.06u
-xlo_qp OUTQP qp_lo VSS rppd w=1u l=80.19u
-xhi_qp qp_lo qp_hi VSS rppd w=1u l=47.06u
-xlo_qn OUTQN qn_lo VSS rppd w=1u l=80.19u
-xhi_qn qn_lo qn_hi VSS rppd w=1u l=47.06u
+* 8.70 and 5.13 units of 1u by 9.5u in one instance each, which centres the window
+* on the test-mode transimpedance of 9.28k at 30 uA. Each instance carries two
+* heads (70 ohm) against the units' 2 per unit, made up in its length.
+xlo_ip OUTIP ip_lo VSS rppd w=1u l=84.75u
+xhi_ip ip_lo ip_hi VSS rppd w=1u l=49.89u
+xlo_in OUTIN in_lo VSS rppd w=1u l=84.75u
+xhi_in in_lo in_hi VSS rppd w=1u l=49.89u
+xlo_qp OUTQP qp_lo VSS rppd w=1u l=84.75u
+xhi_qp qp_lo qp_hi VSS rppd w=1u l=49.89u
+xlo_qn OUTQN qn_lo VSS rppd w=1u l=84.75u
+xhi_qn qn_lo qn_hi VSS rppd w=1u l=49.89u
 
 * MUX
 * PMOS pass devices into comparator gates only, so no DC flows through them.

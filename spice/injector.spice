@@ -38,7 +38,8 @@ xfwdinv_p fwd fwd_b VDD VDD sg13_lv_pmos w=1u l=0.13u
 * three units, so pbias slews 3x faster when TEN rises
 xpref_lo pref_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u m=3
 xpref_hi pref_drain VNREF pref_mid VSS sg13_lv_nmos w=64u l=1u ng=8 m=3
-xpref_sw pbias TEN pref_drain VSS sg13_lv_nmos w=2u l=0.13u
+* 8u: 30 uA through a 2u switch left the copy's drain 0.1 V below the diode's at slow
+xpref_sw pbias TEN pref_drain VSS sg13_lv_nmos w=8u l=0.13u
 * 64 um2 a unit for 0.25% sigma per device, Vsg 0.64 V at slow leaves 0.45 V for the sources
 xpdiode pbias pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 m=3
 
@@ -63,10 +64,11 @@ xsw_sink_in ININ fwd sink_i VSS sg13_lv_nmos w=4u l=0.13u
 xsw_sink_ip INIP rev sink_i VSS sg13_lv_nmos w=4u l=0.13u
 xsw_sink_qn INQN fwd sink_q VSS sg13_lv_nmos w=4u l=0.13u
 xsw_sink_qp INQP rev sink_q VSS sg13_lv_nmos w=4u l=0.13u
-* 8u, Vsg is only 0.7 V at slow and the source needs the headroom
-xsw_src_ip INIP fwd_b src_i VDD sg13_lv_pmos w=8u l=0.13u
-xsw_src_in ININ rev_b src_i VDD sg13_lv_pmos w=8u l=0.13u
-xsw_src_qp INQP fwd_b src_q VDD sg13_lv_pmos w=8u l=0.13u
-xsw_src_qn INQN rev_b src_q VDD sg13_lv_pmos w=8u l=0.13u
+* 16u, Vsg is only 0.6 V at slow and the source needs the headroom. With 8u the source
+* fell 1.7 % short of 3 IREF at slow.
+xsw_src_ip INIP fwd_b src_i VDD sg13_lv_pmos w=16u l=0.13u
+xsw_src_in ININ rev_b src_i VDD sg13_lv_pmos w=16u l=0.13u
+xsw_src_qp INQP fwd_b src_q VDD sg13_lv_pmos w=16u l=0.13u
+xsw_src_qn INQN rev_b src_q VDD sg13_lv_pmos w=16u l=0.13u
 
 .ends injector

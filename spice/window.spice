@@ -46,12 +46,15 @@ xneginv_p injnegb INJNEG VDD VDD sg13_lv_pmos w=1u l=0.13u
 * BIAS
 * The NMOS gates stay on VNREF, which IREF keeps alive, and the drain is
 * switched instead, so with TEN low nothing is drawn from VDD.
-* Self-cascode copy of the reference diode, so a drain near 0.6 V costs under 1%
-xpref_lo pref_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u m=2
-xpref_hi pref_drain VNREF pref_mid VSS sg13_lv_nmos w=64u l=1u ng=8 m=2
-xpref_sw pbias TEN pref_drain VSS sg13_lv_nmos w=2u l=0.13u
-* two units into the diode for a faster start, 64 um2 a unit for 0.25% sigma per device
-xpdiode pbias pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 m=2
+* Self-cascode copy of the reference diode, so a drain near 0.6 V costs under 1%.
+* Four units into the diode, so pbias slews back from VDD against the larger PMOS gates.
+xpref_lo pref_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u m=4
+xpref_hi pref_drain VNREF pref_mid VSS sg13_lv_nmos w=64u l=1u ng=8 m=4
+* 8u: at slow a 2u switch dropped 77 mV and the copy lost 0.5 % against the diode
+xpref_sw pbias TEN pref_drain VSS sg13_lv_nmos w=8u l=0.13u
+* 256 um2 a unit for 0.14% sigma per device. 8u long keeps a source within 1 % of the
+* diode at 0.3 V of Vsd, where the top of a string sits near the upper edge at slow.
+xpdiode pbias pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4 m=4
 xpoff pbias TEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * STRINGS
@@ -59,10 +62,10 @@ xpoff pbias TEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * Only the taps of the low output are used. At slow near the upper edge the
 * string of the high output runs out of headroom and takes about 8 uA, which
 * moves d by under 1 mV through the 160 ohm of a TIA half.
-xsrc_ip ip_hi pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2
-xsrc_in in_hi pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2
-xsrc_qp qp_hi pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2
-xsrc_qn qn_hi pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2
+xsrc_ip ip_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+xsrc_in in_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+xsrc_qp qp_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+xsrc_qn qn_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 * 8.70 and 5.13 units of 1u by 9.5u in one instance each, which centres the window
 * on the test-mode transimpedance of 9.28k at 30 uA. Each instance carries two
 * heads (70 ohm) against the units' 2 per unit, made up in its length.

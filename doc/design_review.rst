@@ -35,10 +35,18 @@ schematic runs at the named corner; "signoff run" is the whole run in CI.
      - The datasheet gives the test-mode transimpedance per corner (typical scaled by
        the corner's rppd), and the selftest bench refers each edge to it.
      - selftest prints the edges against the per-corner figure and against the single
-       one. signoff run holds them at tt; make selftest-corners (20 samples at slow
-       and at fast) gave means of -2.16/+1.94 dB (slow) and
-       -1.95/+2.04 dB (fast) per corner, against -1.41/+2.68 dB and -2.77/+1.22 dB
-       with the single reference.
+       one. signoff run holds them at tt. After the TIA change and the fixes in
+       failures, make selftest-corners (20 samples at slow and at fast) gave means of
+       -2.04/+1.98 dB (slow) and -1.96/+2.02 dB (fast) per corner, against
+       -1.30/+2.72 dB and -2.78/+1.21 dB with the single reference. The 3-sigma bands
+       keep at least 0.32 dB from the band limits at slow and fast (-2.17 to -1.91 and
+       1.84 to 2.11 dB at slow, -2.10 to -1.82 and 1.89 to 2.16 dB at fast), against
+       0.10 dB at slow before.
+       The mirror copies that set an edge stay m= copies. The kit divides the
+       threshold and mobility draw of a device by the square root of its m, so such a
+       copy draws like the mean of separate instances. Only its 2 nm length and 4 nm
+       width draws are shared, which move the current of these long devices by about
+       0.05 % or less, against 0.1 to 0.3 % from the threshold draw.
    * - 3
      - At fast a 40 uA test current drives the rising output near the edge of PMOS
        saturation, so a part 2 dB high could read low and pass.
@@ -128,8 +136,8 @@ schematic runs at the named corner; "signoff run" is the whole run in CI.
      - Each comparator output is high when the signal exceeds its edge, so inside is
        CMPLO = 1 and CMPHI = 0, and both are held low when the window is off.
      - selftest repeats its sequence in power-down and prints pass_dead, which the
-       test command requires to be 0 in every run (20 of 20 at tt in CI; 20 of 20 at
-       slow and fast with signoff sim).
+       row selftest_dead holds at 0 in every sample: 20 of 20 at tt, slow and fast
+       (signoff sim, make selftest-corners).
    * - R4
      - Nothing says what TEST falling does, so a repeated test can return the old
        result, or a tester that lowers TEST before reading sees a good part fail.

@@ -66,17 +66,19 @@ xsrc_ip ip_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_in in_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_qp qp_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_qn qn_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
-* 8.70 and 5.13 units of 1u by 9.5u in one instance each, which centres the window
-* on the test-mode transimpedance of 9.28k at 30 uA. Each instance carries two
-* heads (70 ohm) against the units' 2 per unit, made up in its length.
-xlo_ip OUTIP ip_lo VSS rppd w=1u l=84.75u
-xhi_ip ip_lo ip_hi VSS rppd w=1u l=49.89u
-xlo_in OUTIN in_lo VSS rppd w=1u l=84.75u
-xhi_in in_lo in_hi VSS rppd w=1u l=49.89u
-xlo_qp OUTQP qp_lo VSS rppd w=1u l=84.75u
-xhi_qp qp_lo qp_hi VSS rppd w=1u l=49.89u
-xlo_qn OUTQN qn_lo VSS rppd w=1u l=84.75u
-xhi_qn qn_lo qn_hi VSS rppd w=1u l=49.89u
+* 8.75 and 5.16 units of 1u by 9.5u in one instance each, for the test-mode
+* transimpedance of 9.28k at 30 uA. The edges sit 0.045 dB above centre at tt,
+* because slow reads about 0.07 dB lower than tt and fast 0.02 dB higher, so slow
+* and fast keep equal margins. Each instance carries two heads (70 ohm) against
+* the units' 2 per unit, made up in its length.
+xlo_ip OUTIP ip_lo VSS rppd w=1u l=85.21u
+xhi_ip ip_lo ip_hi VSS rppd w=1u l=50.13u
+xlo_in OUTIN in_lo VSS rppd w=1u l=85.21u
+xhi_in in_lo in_hi VSS rppd w=1u l=50.13u
+xlo_qp OUTQP qp_lo VSS rppd w=1u l=85.21u
+xhi_qp qp_lo qp_hi VSS rppd w=1u l=50.13u
+xlo_qn OUTQN qn_lo VSS rppd w=1u l=85.21u
+xhi_qn qn_lo qn_hi VSS rppd w=1u l=50.13u
 
 * MUX
 * PMOS pass devices into comparator gates only, so no DC flows through them.

@@ -27,12 +27,12 @@ For an RF tone above the LO, Q leads I by 90 degrees.
 
 ## Results
 
-All figures below come from one `signoff run signoff/cowbiq.toml` (the CI run of the
-test command on a clean clone) on the schematic
-(no layout yet), at the corners that the limits lock: tt (1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, rppd and MIM at wcs) and fast (ff, 1.32 V, 85 C, at bcs). Noise figures
-are estimates from .noise. Self-test edges are mean plus and minus 3 sigma of 20
-mismatch samples at tt, each referred to the datasheet transimpedance of its corner.
+The figures below are runs on the schematic (no layout yet) at the corners that the
+limits lock: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, rppd and MIM at wcs) and fast
+(ff, 1.32 V, 85 C, at bcs). Most come from one `signoff run signoff/cowbiq.toml` (the CI
+run of the test command on a clean clone). Noise figures are estimates from .noise.
+Self-test edges are mean plus and minus 3 sigma of 20 mismatch samples, each referred
+to the datasheet transimpedance of its corner.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -49,17 +49,22 @@ mismatch samples at tt, each referred to the datasheet transimpedance of its cor
 | TIA loop phase margin (deg) | at least 45 | 96.6 | 98.0 | 94.1 |
 | CM loop phase margin (deg) | at least 45 | 104.1 | 111.5 | 103.4 |
 | Bias start-up (ns) | at most 500 | 20.2 | 26.4 | 12.9 |
-| Self-test upper edge (dB) | 1.5 to 2.5 | 1.83 to 2.19 | | |
-| Self-test lower edge (dB) | -2.5 to -1.5 | -2.17 to -1.84 | | |
-| Self-test passes a good part | every sample | 20 of 20 | | |
+| Self-test upper edge (dB) | 1.5 to 2.5 | 1.89 to 2.15 | 1.84 to 2.11 | 1.89 to 2.16 |
+| Self-test lower edge (dB) | -2.5 to -1.5 | -2.11 to -1.84 | -2.17 to -1.91 | -2.10 to -1.82 |
+| Self-test passes a good part | every sample | 20 of 20 | 20 of 20 | 20 of 20 |
+| Self-test fails a part in power-down | every sample | 20 of 20 | 20 of 20 | 20 of 20 |
+| Image rejection over mismatch, on-state equivalent at 10 MHz, worse sideband (dB) | at least 30 | 43.6 worst | | |
+| Differential output offset, worse of I and Q (mV) | at most 6 | 4.79 worst | | |
 
-The slow wake-up of the tone (271 ns) misses the 250 ns stretch goal, which gates
-nothing. The rows of the real-number model and of the sequencer are not built yet and
-stand on `signoff/pending`. The receive run took 346, 319 and 313 CPU seconds at tt,
-slow and fast in that run.
+The self-test and mismatch rows come from `signoff sim` runs after the TIA was
+re-sized, 20 samples each, the self-test at slow and fast from `make selftest-corners`.
+The other rows are from before that change. The slow wake-up of the tone (271 ns)
+misses the 250 ns stretch goal, which gates nothing. The rows of the real-number model
+and of the sequencer are not built yet and stand on `signoff/pending`. The receive run
+took 346, 319 and 313 CPU seconds at tt, slow and fast in that run.
 
 The datasheet transimpedance in test mode (OUTxN - OUTxP over the test current) is
-8.77 kOhm at typical; at another corner it is that figure scaled by the corner's rppd
+9.28 kOhm at typical; at another corner it is that figure scaled by the corner's rppd
 sheet resistance, which the selftest bench reads from a reference resistor.
 
 ## Running it
@@ -83,8 +88,9 @@ Python 3 with NumPy, and make. `bash .ci/run` installs what is missing and runs
 
 Longer runs that CI does not make are make targets: `make rx-long` (the receive bench
 at slow to 3 us), `make selftest-sweep` (the self-test at fast with It from 30 to
-45 uA) and `make selftest-corners` (the self-test with mismatch at slow and fast).
-Their results are kept in `doc/design_review.rst`.
+45 uA), `make selftest-corners` (the self-test with mismatch at slow and fast) and
+`make blocks` (the block benches in `benches/blocks` at typical). Their results are kept
+in `doc/design_review.rst`.
 
 ## Interface
 

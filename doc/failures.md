@@ -48,6 +48,21 @@ bench and corner that showed them; all are schematic runs.
 - Cause: the edge strings were sized for 9 kOhm and 30 uA, a 270 mV product, where the macro gives 265 mV.
 - Fix: both strings shortened by 3.1 % (8.23 and 13.07 RT units to the taps). The edges read -2.01 and +2.01 dB at typical.
 
+## Self-test sweep lost after the TIA change
+- Seen: once the window read the TIA outputs ahead of Ro, the selftest bench found no lower edge and put the upper one at +11 dB (selftest, tt).
+- Cause: the sweep forced its current into OUTIP and OUTIN, so most of it crossed Ro while the nodes that the window reads hardly moved (about 160 ohm ahead of Ro). d, taken at the outputs, was mostly the drop across Ro.
+- Fix: the sweep current goes into the TIA inputs instead, 15 uA either side of It, so d moves through Zt from half to 1.5 times its test value, and the crossings are read at the window's own inputs.
+
+## Self-test window off centre after the TIA change
+- Seen: the test-mode transimpedance rose to 9.28 kOhm at typical (mean of 20 mismatch samples, selftest, tt), 0.49 dB above the 8.77 kOhm that the window was sized for, so against the new figure the edges would read -2.48 and +1.51 dB.
+- Cause: the re-sized TIA has more loop gain, which brings Zt closer to 2 RT.
+- Fix: the datasheet figure in the selftest bench is 9280 ohm and both strings are 5.7 % longer (84.75 and 49.89 um to the taps). At slow the edges then had means of -2.11 and +1.92 dB, with 3-sigma bands from -2.27 to -1.96 dB and from 1.76 to 2.07 dB (selftest, slow, 20 samples).
+
+## Self-test edges low at slow
+- Seen: the slow means above lie about 0.1 dB below those at typical.
+- Cause: near the upper edge at slow the top of a string sits at 0.31 V of Vsd below VDD, and the 2u switch under the window's bias copy dropped 77 mV, so a string carried 2.1 % less than IREF (window_tb at slow with VCM 0.47 V). The injector lost less: its own 2u bias switch left the copy 0.1 V below the diode's drain, and It fell 1.0 % short of 3 IREF (injector_tb at slow).
+- Fix: 8u bias switches in both blocks, 16u source switches in the injector, and window string sources of 32u/8u (four times the area, same W/L) with four units into their diode. The string shortfall at slow fell to 1.3 % and that of It to 0.7 %. The strings were then lengthened by 0.5 % (85.21 and 50.13 um), which puts the edges 0.045 dB above centre at typical and shares the remaining slow offset with fast. make selftest-corners then gave means of -2.04 and +1.98 dB at slow, with 3-sigma bands from -2.17 to -1.91 dB and from 1.84 to 2.11 dB.
+
 ## LO driver and mixer
 - An 8x coupling capacitor (261 fF) gave 1.28 V of on-state gate-source voltage at fast, because the gate capacitance is only 19 fF over most of its swing and the driver overshoots its rails. Cc is 120 fF, about 4x the on-state gate capacitance, which gives 0.99 V at slow and at most 1.13 V.
 - A four-stage driver chain shrank the pulse to 91 ps at slow and once failed to reach 0.9 VDD. The driver is a NAND and one inverter, with the LO devices skewed to keep the pulse just under 25 %.

@@ -10,8 +10,8 @@ rtm  tms  tm 100
 
 * SEQUENCE
 * +It from 100 ns, I sampled at 900 ns, Q at 1.1 us; -It from 1.1 us, I sampled at
-* 1.9 us, Q at 2.1 us. Then +It again and a differential current forced into the
-* outputs sweeps the window up and down to find its edges.
+* 1.9 us, Q at 2.1 us. Then +It again and a differential current added at the
+* inputs sweeps the window up and down to find its edges.
 vinj  injs  0 pwl(0 0 100n 0 101n {vdd})
 vneg  negs  0 pwl(0 0 1.1u 0 1.101u {vdd} 2.1u {vdd} 2.101u 0)
 vqs   qsels 0 pwl(0 0 900n 0 901n {vdd} 1.1u {vdd} 1.101u 0 1.9u 0 1.901u {vdd} 2.1u {vdd} 2.101u 0)

@@ -64,8 +64,8 @@ xsw_sink_in ININ fwd sink_i VSS sg13_lv_nmos w=4u l=0.13u
 xsw_sink_ip INIP rev sink_i VSS sg13_lv_nmos w=4u l=0.13u
 xsw_sink_qn INQN fwd sink_q VSS sg13_lv_nmos w=4u l=0.13u
 xsw_sink_qp INQP rev sink_q VSS sg13_lv_nmos w=4u l=0.13u
-* 16u, Vsg is only 0.6 V at slow and the source needs the headroom. With 8u the source
-* fell 1.7 % short of 3 IREF at slow.
+* 16u, Vsg is only 0.66 V at slow and the source needs the headroom. An 8u switch
+* dropped 20 mV more there.
 xsw_src_ip INIP fwd_b src_i VDD sg13_lv_pmos w=16u l=0.13u
 xsw_src_in ININ rev_b src_i VDD sg13_lv_pmos w=16u l=0.13u
 xsw_src_qp INQP fwd_b src_q VDD sg13_lv_pmos w=16u l=0.13u

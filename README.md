@@ -27,41 +27,41 @@ For an RF tone above the LO, Q leads I by 90 degrees.
 
 ## Results
 
-The figures below are runs on the schematic (no layout yet) at the corners that the
+All figures below are runs on the schematic (no layout yet) at the corners that the
 limits lock: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, rppd and MIM at wcs) and fast
-(ff, 1.32 V, 85 C, at bcs). Most come from one `signoff run signoff/cowbiq.toml` (the CI
-run of the test command on a clean clone). Noise figures are estimates from .noise.
-Self-test edges are mean plus and minus 3 sigma of 20 mismatch samples, each referred
-to the datasheet transimpedance of its corner.
+(ff, 1.32 V, 85 C, at bcs). They come from one `signoff run signoff/cowbiq.toml` after
+the TIA was re-sized, except the self-test and dead-part figures at slow and fast, which
+come from `make selftest-corners`. Noise figures are estimates from .noise. Self-test
+edges are mean plus and minus 3 sigma of 20 mismatch samples, each referred to the
+datasheet transimpedance of its corner, and the mismatch rows give the worst of 20
+samples at tt.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Image rejection, tone 10 MHz above the LO (dB) | at least 30 | 81.6 | 76.1 | 92.0 |
-| Conversion transimpedance, worse of I and Q (dBohm) | at least 60 | 62.6 | 62.9 | 61.9 |
-| Baseband peak, 100 kHz to 18 MHz re 1 MHz (dB) | at most 1.5 | 0.50 | 0.45 | 0.51 |
-| Baseband droop, 100 kHz to 18 MHz re 1 MHz (dB) | at least -3 | -1.13 | -2.15 | -0.45 |
-| Attenuation at 80 MHz re 1 MHz (dB) | at least 16 | 19.8 | 22.9 | 16.5 |
-| Input noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 10 | 4.0 (27 C), 4.5 (85 C) | | |
-| Wake-up, output CM within 10 mV (ns) | at most 500 (stretch 250) | 105 | 158 | 149 |
-| Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 193 | 271 | 139 |
-| Active power (mW) | at most 8 at tt | 2.61 | | |
-| Power-down current (uA) | at most 10 at fast | | | 1.52 |
-| TIA loop phase margin (deg) | at least 45 | 96.6 | 98.0 | 94.1 |
-| CM loop phase margin (deg) | at least 45 | 104.1 | 111.5 | 103.4 |
+| Image rejection, tone 10 MHz above the LO (dB) | at least 30 | 85.6 | 80.8 | 100.4 |
+| Conversion transimpedance, worse of I and Q (dBohm) | at least 60 | 64.6 | 65.2 | 63.7 |
+| Baseband peak, 100 kHz to 18 MHz re 1 MHz (dB) | at most 1.5 | 0.38 | 0.46 | 0.30 |
+| Baseband droop, 100 kHz to 18 MHz re 1 MHz (dB) | at least -3 | -0.34 | -1.16 | -0.03 |
+| Attenuation at 80 MHz re 1 MHz (dB) | at least 16 | 21.9 | 25.7 | 18.0 |
+| Input noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 10 | 2.9 (27 C), 3.2 (85 C) | | |
+| Wake-up, output CM within 10 mV (ns) | at most 500 (stretch 250) | 81 | 124 | 54 |
+| Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 196 | 276 | 142 |
+| Active power (mW) | at most 8 at tt | 3.25 | | |
+| Power-down current (uA) | at most 10 at fast | | | 2.20 |
+| TIA loop phase margin (deg) | at least 45 | 76.3 | 75.6 | 76.5 |
+| CM loop phase margin (deg) | at least 45 | 107.1 | 112.8 | 106.6 |
 | Bias start-up (ns) | at most 500 | 20.2 | 26.4 | 12.9 |
 | Self-test upper edge (dB) | 1.5 to 2.5 | 1.89 to 2.15 | 1.84 to 2.11 | 1.89 to 2.16 |
 | Self-test lower edge (dB) | -2.5 to -1.5 | -2.11 to -1.84 | -2.17 to -1.91 | -2.10 to -1.82 |
 | Self-test passes a good part | every sample | 20 of 20 | 20 of 20 | 20 of 20 |
 | Self-test fails a part in power-down | every sample | 20 of 20 | 20 of 20 | 20 of 20 |
-| Image rejection over mismatch, on-state equivalent at 10 MHz, worse sideband (dB) | at least 30 | 43.6 worst | | |
-| Differential output offset, worse of I and Q (mV) | at most 6 | 4.79 worst | | |
+| Image rejection over mismatch, on-state equivalent at 10 MHz, worse sideband (dB) | at least 30 | 43.6 | | |
+| Differential output offset in receive mode, worse of I and Q (mV) | at most 6 | 4.79 | | |
 
-The self-test and mismatch rows come from `signoff sim` runs after the TIA was
-re-sized, 20 samples each, the self-test at slow and fast from `make selftest-corners`.
-The other rows are from before that change. The slow wake-up of the tone (271 ns)
-misses the 250 ns stretch goal, which gates nothing. The rows of the real-number model
-and of the sequencer are not built yet and stand on `signoff/pending`. The receive run
-took 346, 319 and 313 CPU seconds at tt, slow and fast in that run.
+The slow wake-up of the tone (276 ns) misses the 250 ns stretch goal, which gates
+nothing. The rows of the real-number model and of the sequencer are not built yet and
+stand on `signoff/pending`. The receive run took 886, 858 and 848 CPU seconds at tt,
+slow and fast in that run.
 
 The datasheet transimpedance in test mode (OUTxN - OUTxP over the test current) is
 9.28 kOhm at typical; at another corner it is that figure scaled by the corner's rppd

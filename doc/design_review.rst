@@ -95,7 +95,10 @@ schematic runs at the named corner; "signoff run" is the whole run in CI.
        aimed at AC benches; rx has a minutes limit. The first rx took 17 CPU minutes,
        see failures.
      - rx prints its CPU time: 346, 319 and 313 s at tt, slow and fast (signoff run),
-       after the fixes in failures. rx-long at slow took 1210 s.
+       after the fixes in failures. rx-long at slow took 1210 s. Since the TIA was
+       re-sized rx takes 886, 858 and 848 s (signoff run), near three quarters of its
+       20 minute limit; the TIA change alone, with the old window and injector, gave
+       908 s at tt (signoff sim).
    * - 9
      - With the IREF source returned to VDD, power-down current is 10 uA plus leakage;
        with the pin opened, the source drives it to a junction clamp.

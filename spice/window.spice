@@ -61,14 +61,14 @@ xpoff pbias TEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * IREF into the top of every string, so all four outputs carry the same DC load.
 * Only the taps of the low output are used. At slow near the upper edge the
 * string of the high output runs out of headroom and takes about 8 uA, which
-* moves d by under 1 mV through the 160 ohm of a TIA half.
+* moves d by under 1 mV through the 160 ohm or so of a TIA half.
 xsrc_ip ip_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_in in_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_qp qp_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_qn qn_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 * 8.75 and 5.16 units of 1u by 9.5u in one instance each, for the test-mode
 * transimpedance of 9.28k at 30 uA. The edges sit 0.045 dB above centre at tt,
-* because slow reads about 0.07 dB lower than tt and fast 0.02 dB higher, so slow
+* because slow reads about 0.05 dB lower than tt and fast 0.01 dB higher, so slow
 * and fast keep equal margins. Each instance carries two heads (70 ohm) against
 * the units' 2 per unit, made up in its length.
 xlo_ip OUTIP ip_lo VSS rppd w=1u l=85.21u

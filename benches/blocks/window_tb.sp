@@ -26,7 +26,7 @@ rinjneg injneg_drive injneg 1k
 * TIA OUTPUTS
 * The ramp is the wanted differential d. sign_i and sign_q set which output of
 * each channel goes up, the unselected channel gets the opposite sign so that a
-* wrong mux selection fails. Each output has the 160 ohm of a TIA half ahead of Ro.
+* wrong mux selection fails. Each output has the 160 ohm or so of a TIA half ahead of Ro.
 vramp ramp 0 pwl(0 0.15 1u 0.15 21u 0.42 41u 0.15)
 vsign_i sign_i 0 pwl(0 1 1 1)
 vsign_q sign_q 0 pwl(0 -1 1 -1)

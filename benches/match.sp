@@ -3,7 +3,8 @@ cowbiq I/Q match and output offset through the mixer on-state equivalent
 
 vdd  vdd  0 {vdd}
 vpd  pd   0 0
-vtm  tm   0 0
+.param tmode=0
+vtm  tm   0 {tmode*vdd}
 vinj inj  0 0
 vneg neg  0 0
 vqs  qsel 0 0
@@ -81,6 +82,26 @@ else
   echo "irr_db = 0"
 end
 echo "offset_mv = $offset"
+
+* TEST-MODE OFFSET
+* Test mode with the injector off: the mixer is open, so the on-state switches are held
+* off too, and each input sees only its own TIA.
+alterparam tmode=1
+alterparam srcon=0
+reset
+op
+let cm_err = (v(outip)+v(outin)+v(outqp)+v(outqn))/4 - v(xdut.vcm)
+let ts_i = 1000*(v(xip)-v(xin))
+let ts_q = 1000*(v(xqp)-v(xqn))
+echo "test-mode offset I $&ts_i mV, Q $&ts_q mV at the window inputs, output CM $&cm_err V from VCM"
+let ts_worst = 999
+if abs(cm_err) lt 0.02
+  let ts_worst = abs(ts_i)
+  if abs(ts_q) gt ts_worst
+    let ts_worst = abs(ts_q)
+  end
+end
+echo "offset_test_mv = $&ts_worst"
 rusage time
 .endc
 .end

@@ -84,3 +84,8 @@ bench and corner that showed them; all are schematic runs.
 - Seen: with the bypass ended by a detector as soon as the channels reached VCM, the output CM rose 15 to 20 mV above its settled value 20 ns after the release and took 50 ns to come back (rx, scratch runs at tt and slow), so wake_cm came out 20 to 40 ns later than with the old timer.
 - Cause: the LNTA's 10 pF coupling capacitor charges to VCM through the LNTA's 2 kOhm after every power-down. At the release it still drew 20 uA, a quarter through each input, and through RT that lifts each output by I RT.
 - Fix: the release waits about 50 ns after the detector trips, while the diode-connected halves supply that current. A watchdog of about 300 ns releases the bypass if the detector never trips.
+
+## Receive-mode offset held to the window's budget
+- Seen: one of three mismatch samples gave 6.05 mV of receive-mode output offset against a 6 mV row (match, tt, samples 1 to 3), after the bypass dummies were added and the draws moved.
+- Cause: the row applied the self-test window's budget to the receive-mode offset, which the window never sees. In receive mode the RF node's switched capacitance ties each input to its neighbours through about 1.7 kOhm and raises an inverter's offset about fourfold; in test mode the same samples read 0.5 to 1.2 mV at the window inputs.
+- Fix: two rows. The test-mode offset at the window inputs keeps the window's 6 mV, and the receive-mode offset is held to 10 mV, 1 % of an ADC range of 1 V peak-to-peak.

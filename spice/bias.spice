@@ -48,7 +48,7 @@ xcc VCM VSS cap_cmim w=10u l=10u                         ; holds VCM against gat
 xd3 VCM PDI VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * HEADER PRESET REPLICA
-* One finger of each TIA half device under one of the twenty channel header fingers.
+* One finger of each TIA half device under one of the 48 channel header fingers.
 * The loop holds the replica output at VCM, so VPRE is the header gate that a channel
 * needs at this corner, with its trim fingers at VPRE too.
 xhr vspr VPRE VDD  VDD  sg13_lv_pmos w=3u l=0.13u
@@ -75,20 +75,21 @@ xd5  VGB mixb VSS VSS sg13_lv_nmos w=1u l=0.13u
 * RT BYPASS RELEASE
 * The bypass holds until both channels have nearly charged to their operating point, seen
 * at the CM sense nodes CSI and CSQ. The two sense devices in series conduct as the lower
-* of the two and trip 50 to 65 mV below VCM (DC, tt, slow and fast), far enough below the
-* level that the channels settle to in bypass (3 to 8 mV above VCM) that no mismatch can
-* stop the release. The release then waits about 50 ns more. In that time each half
+* of the two and trip 20 to 25 mV below VCM (DC at tt, slow and fast, and at the other
+* temperature end of slow and fast), far enough below the level that the channels settle
+* to in bypass (3 to 8 mV above VCM) that mismatch can't stop the release, and a watchdog
+* backs it up. The release then waits about 60 ns more. In that time each half
 * settles the rest in bypass, and the LNTA's coupling capacitor at RF, which charges to
 * VCM through the LNTA's output resistance after power-down (10 pF and 2k on the bench),
 * draws its current from the diode-connected inverters instead of through RT, where it
 * would lift the output CM. Once released, the latch holds until power-down, so the charge
 * that the bypass switches return can't bring the bypass back.
-xra  rdya CSI  rdys VSS sg13_lv_nmos w=6u l=2u
-xrb  rdys CSQ  VSS  VSS sg13_lv_nmos w=6u l=2u
-xrc  rdy  VCM  VSS  VSS sg13_lv_nmos w=2u l=2u           ; the VCM density sets the current
-xrd  rdya rdya VDD  VDD sg13_lv_pmos w=8u l=2u
-xre  rdy  rdya VDD  VDD sg13_lv_pmos w=8u l=2u
-xrf  rdy  dlb  VDD  VDD sg13_lv_pmos w=0.5u l=2u         ; latch, weaker than the reset
+xq1  rdya CSI  rdys VSS sg13_lv_nmos w=4.5u l=2u
+xq2  rdys CSQ  VSS  VSS sg13_lv_nmos w=4.5u l=2u
+xq3  rdy  VCM  VSS  VSS sg13_lv_nmos w=2u l=2u           ; the VCM density sets the current
+xq4  rdya rdya VDD  VDD sg13_lv_pmos w=8u l=2u
+xq5  rdy  rdya VDD  VDD sg13_lv_pmos w=8u l=2u
+xq6  rdy  dlb  VDD  VDD sg13_lv_pmos w=0.5u l=2u         ; latch, weaker than the reset
 xd6  rdy  PDI  VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; not ready in power-down
 xd10 rdya PDB  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u      ; defines the mirror in power-down
 
@@ -98,12 +99,15 @@ xpts dly PDI nt1 VDD sg13_lv_pmos w=1u l=0.13u
 xct  dly VSS cap_cmim w=25u l=25u                        ; 0.94p
 xd11 dly PDI VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* release delay, NOR of ready and watchdog
-xb1p  dlb rdy nb1 VDD sg13_lv_pmos w=2u l=0.13u
+* release delay, NOR of ready and watchdog into an rppd and MIM delay, which holds within
+* about 20 % over the corners where a current-starved stage spread 2.4 to 1
+xb1p  nor rdy nb1 VDD sg13_lv_pmos w=2u l=0.13u
 xb1p2 nb1 dly VDD VDD sg13_lv_pmos w=2u l=0.13u
-xb1n  dlb rdy VSS VSS sg13_lv_nmos w=0.5u l=10u          ; a few uA into the delay capacitor
-xb1n2 dlb dly VSS VSS sg13_lv_nmos w=0.5u l=10u
-xcd   dlb VSS cap_cmim w=18u l=18u                       ; 0.49p, about 50 ns
+xb1n  nor rdy VSS VSS sg13_lv_nmos w=1u l=0.13u
+xb1n2 nor dly VSS VSS sg13_lv_nmos w=1u l=0.13u
+xrd   nor dlb VSS rppd w=0.5u l=167u                     ; 87k
+xcd   dlb VSS cap_cmim w=25.8u l=25.8u                   ; 1p, 60 ns to half VDD
+xd12  dlb PDB VDD VDD sg13_lv_pmos w=1u l=0.13u          ; re-arms the bypass at once in power-down
 xb2p byb dlb VDD VDD sg13_lv_pmos w=1u l=0.13u
 xb2n byb dlb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xb3p BYP byb VDD VDD sg13_lv_pmos w=4u l=0.13u

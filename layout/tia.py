@@ -1,0 +1,387 @@
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+OUTPUT = "build/gds/tia.gds"
+
+# SIZES (spice/tia.spice)
+HEADER_FINGERS = 41          # xhdr
+TRIM_FINGERS = 7             # xtrim
+HEADER_FINGER_W = 3.0
+VSP_PULL_W = 0.5             # xvsp
+INV_FINGERS = 24             # each inverter device of each half, even
+INV_L = 0.5
+INV_P_FINGER_W = 9.0         # xpp, xpn
+INV_N_FINGER_W = 1.4         # xnp, xnn
+BYPASS_FINGERS = 8           # xbyp, xbyn
+BYPASS_DUMMY_FINGERS = 4     # xdmp, xdmn
+BYPASS_FINGER_W = 5.0
+CLAMP_W = 1.0                # xclmp, xclmn
+RT_W, RT_L = 1.0, 19.0
+RO_W, RO_L = 1.0, 8.25
+RCM_W, RCM_L = 0.5, 195.0
+CMFB_N_W, CMFB_P_W, CMFB_L = 1.0, 4.0, 1.0   # xm1 xm2, xm3 xm4
+DIO_PULL_W = 0.5             # xdio
+BYP_INV_P_W, BYP_INV_N_W = 2.0, 1.0          # xbi1, xbi2
+TRIM_GATE_N_W, TRIM_GATE_P_W = 2.0, 2.0      # xtgn, xtgp
+MIN_L = 0.13
+CIN_SIDE = 94.0              # one half, as a square of the schematic's area
+CL_SIDE = 39.0
+CO_SIDE = 23.8
+CC_SIDE = 36.5               # xcc
+CAP_UNITS = 4                # units of each half's Cin, CL and Co
+
+# RULES AND PITCHES (um)
+BUS_W, POWER_BUS_W = 0.3, 0.8
+BUS_PITCH = 0.6
+FIRST_BUS = 1.2              # device edge to the first bus
+TRUNK_W, POWER_TRUNK_W = 0.3, 1.2
+TRUNK_GAP = 0.4
+ROW_GAP = 2.5
+DEVICE_GAP = 1.2
+RES_GAP = 0.9
+CAP_GAP = 2.0
+LINE_W = 2.4                 # TopMetal2 lines over the MIM units
+FIELD_TO_CAPS = 6.0
+POWER = {"VDD", "VSS", "vsp"}
+
+# Trunks from left to right; the nets of the MIMs are nearest the capacitors.
+TRUNKS = ["VSS", "VDD", "vsp", "PD", "PDB", "BYP", "bypb", "VPRE", "dio", "CMG", "VCM",
+          "GP", "GN", "CMS", "vtrim", "OUTP", "OUTN", "XP", "XN", "INP", "INN"]
+PORTS = ["VDD", "VSS", "INP", "INN", "GP", "GN", "XP", "XN", "OUTP", "OUTN", "CMS", "CMG",
+         "VCM", "VPRE", "PD", "PDB", "BYP"]
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0),
+          "Metal2": (10, 0), "Metal3": (30, 0), "Metal3.label": (30, 25), "Metal4": (50, 0),
+          "Metal5": (67, 0), "TopMetal2": (134, 0)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("tia")
+variants = {}
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def kit_cell(name, **params):
+    """A static copy of one SG13_dev PCell variant, made once."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        made = layout.create_cell(name, "SG13_dev", params)
+        static = layout.convert_cell_to_static(made.cell_index())
+        layout.delete_cell(made.cell_index())
+        variants[key] = layout.cell(static)
+    return variants[key]
+
+
+def place(cell, child, x, y, rotation=0):
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+
+
+def boxes(child, layer):
+    """Merged shapes of one layer of a kit cell, in um, from left to right."""
+    region = db.Region(child.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+    return sorted((shape.bbox().to_dtype(layout.dbu) for shape in region.each()), key=lambda box: (box.left, box.bottom))
+
+
+def via(cell, x, y, bottom, top_layer, columns=1, rows=1):
+    place(cell, kit_cell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows), x, y)
+
+
+def um(value):
+    return f"{value:.3f}u"
+
+
+# ROWS
+class Row:
+    """Devices side by side on one base line, each pin taken by Metal1 to a Metal2 bus of its
+    net, above the devices for gates and upper resistor ends, below for the rest. Every bus
+    runs right to its net's trunk. A tap strip lies over the upper buses."""
+
+    def __init__(self, name, well=None):
+        self.cell = layout.create_cell(name)
+        self.well = well
+        self.x = 0.0
+        self.pins = []
+
+    def mos(self, kind, length, finger_w, gates, strips):
+        assert len(strips) == len(gates) + 1
+        assert abs(finger_w * 100 - round(finger_w * 100)) < 1e-6, "fingers on a 10 nm grid"
+        device = kit_cell(kind, w=um(finger_w * len(gates)), l=um(length), ng=str(len(gates)))
+        place(self.cell, device, self.x, 0)
+        activ = boxes(device, "Activ")[-1]
+        for box, net in zip(boxes(device, "Metal1"), strips):
+            self.pins.append((net, self.x + box.center().x, 0.0, "bottom"))
+        pad = max(0.3, length)
+        for box, net in zip(boxes(device, "GatPoly"), gates):
+            x = self.x + box.center().x
+            rect(self.cell, "GatPoly", self.x + box.left, box.top - 0.01, self.x + box.right, activ.top + 0.25)
+            rect(self.cell, "GatPoly", x - pad / 2, activ.top + 0.25, x + pad / 2, activ.top + 0.55)
+            via(self.cell, x, activ.top + 0.4, "GatPoly", "Metal1")
+            self.pins.append((net, x, activ.top + 0.4, "top"))
+        self.x += activ.width() + DEVICE_GAP
+
+    def resistor(self, width, length, upper, lower):
+        place(self.cell, kit_cell("rppd", w=um(width), l=um(length)), self.x, 0)
+        self.pins.append((upper, self.x + width / 2, length + 0.28, "top"))
+        self.pins.append((lower, self.x + width / 2, -0.28, "bottom"))
+        self.x += width + RES_GAP
+
+    def gap(self, space):
+        self.x += space
+
+    def finish(self, trunk_x):
+        """Draw buses, drops and the tap; return the junctions with the trunks and the extent."""
+        self.x -= DEVICE_GAP
+        junctions = []
+        sides = {}
+        for side in ("bottom", "top"):
+            nets = list(dict.fromkeys(net for net, _, _, where in self.pins if where == side))
+            start = 0.0 if side == "bottom" else max(y for _, _, y, where in self.pins if where == side)
+            sign = -1 if side == "bottom" else 1
+            level, lines = start + sign * FIRST_BUS, {}
+            for net in nets:
+                width = POWER_BUS_W if net in POWER else BUS_W
+                level += sign * width / 2
+                lines[net] = level
+                level += sign * (width / 2 + BUS_PITCH - BUS_W)
+            sides[side] = (lines, level)
+            for net, x, y, where in self.pins:
+                if where == side:
+                    rect(self.cell, "Metal1", x - 0.08, y, x + 0.08, lines[net])
+                    via(self.cell, x, lines[net], "Metal1", "Metal2")
+            for net, y in lines.items():
+                width = POWER_BUS_W if net in POWER else BUS_W
+                left = min(x for pin_net, x, _, where in self.pins if pin_net == net and where == side)
+                right = trunk_x[net] + (0.45 if net in POWER else 0.2)
+                rect(self.cell, "Metal2", left - 0.2, y - width / 2, right, y + width / 2)
+                via(self.cell, trunk_x[net], y, "Metal2", "Metal3", *((2, 2) if net in POWER else (1, 1)))
+                junctions.append((net, y))
+
+        # TAP STRIP
+        tap_net = self.well or "VSS"
+        tap_y = sides["top"][1] + 0.6
+        kind, height = ("ntap1", 1.0) if self.well else ("ptap1", 0.78)
+        tap = kit_cell(kind, w=um(self.x), l=um(height))
+        place(self.cell, tap, 0, tap_y)
+        metal = boxes(tap, "Metal1")[0]
+        rect(self.cell, "Metal1", metal.right - 0.5, tap_y + metal.bottom, trunk_x[tap_net] + 0.3, tap_y + metal.top)
+        center = tap_y + metal.center().y
+        via(self.cell, trunk_x[tap_net], center, "Metal1", "Metal3", 2, 2)
+        junctions.append((tap_net, center))
+        if self.well:
+            rect(self.cell, "NWell", -0.6, -0.6, self.x + 0.6, tap_y + height + 0.4)
+        return junctions, sides["bottom"][1] - 0.3, tap_y + height + (0.4 if self.well else 0)
+
+
+def inverter_gates(first, second, dummy):
+    """Fingers of the two halves in two-finger units, ABBA along the row, a dummy at each end."""
+    gates = [dummy]
+    for unit in range(INV_FINGERS):
+        net = first if unit % 4 in (0, 3) else second
+        gates += [net, net]
+    return gates + [dummy]
+
+
+def inverter_strips(source, first, second):
+    strips = [source, source]
+    for unit in range(INV_FINGERS):
+        strips += [first if unit % 4 in (0, 3) else second, source]
+    return strips + [source]
+
+
+assert INV_FINGERS % 2 == 0
+
+
+def bypass(row, inner, outer):
+    gates = ["BYP"] * BYPASS_FINGERS + ["bypb"] * BYPASS_DUMMY_FINGERS
+    strips = [inner if n % 2 == 0 else outer for n in range(BYPASS_FINGERS + 1)] + [inner] * BYPASS_DUMMY_FINGERS
+    row.mos("nmos", MIN_L, BYPASS_FINGER_W, gates, strips)
+
+
+# TRUNK FIELD
+rows = []
+
+row = Row("row_nmos")
+row.mos("nmos", MIN_L, CLAMP_W, ["PD", "PD"], ["XP", "VSS", "XN"])
+row.mos("nmos", MIN_L, VSP_PULL_W, ["PD"], ["vsp", "VSS"])
+row.mos("nmos", CMFB_L, CMFB_N_W, ["CMG", "VCM"], ["dio", "VSS", "vtrim"])
+row.mos("nmos", MIN_L, BYP_INV_N_W, ["BYP"], ["bypb", "VSS"])
+row.mos("nmos", MIN_L, TRIM_GATE_N_W, ["BYP"], ["vtrim", "VPRE"])
+rows.append(row)
+
+row = Row("row_inverter_n")
+row.mos("nmos", INV_L, INV_N_FINGER_W, inverter_gates("GP", "GN", "VSS"), inverter_strips("VSS", "XP", "XN"))
+rows.append(row)
+
+row = Row("row_bypass")
+bypass(row, "INP", "XP")
+bypass(row, "INN", "XN")
+rows.append(row)
+
+row = Row("row_resistors")
+for width, length, pairs in ((RT_W, RT_L, [("INP", "XP"), ("INN", "XN")]), (RO_W, RO_L, [("XP", "OUTP"), ("XN", "OUTN")])):
+    row.resistor(width, length, "VSS", "VSS")
+    for upper, lower in pairs:
+        row.resistor(width, length, upper, lower)
+    row.resistor(width, length, "VSS", "VSS")
+    row.gap(DEVICE_GAP)
+rows.append(row)
+
+row = Row("row_inverter_p", well="vsp")
+row.mos("pmos", INV_L, INV_P_FINGER_W, inverter_gates("GP", "GN", "vsp"), inverter_strips("vsp", "XP", "XN"))
+rows.append(row)
+
+row = Row("row_pmos", well="VDD")
+row.mos("pmos", MIN_L, HEADER_FINGER_W, ["VPRE"] * HEADER_FINGERS + ["vtrim"] * TRIM_FINGERS,
+        ["VDD" if n % 2 == 0 else "vsp" for n in range(HEADER_FINGERS + TRIM_FINGERS + 1)])
+row.mos("pmos", CMFB_L, CMFB_P_W, ["dio", "dio"], ["dio", "VDD", "vtrim"])
+row.mos("pmos", MIN_L, DIO_PULL_W, ["PDB"], ["dio", "VDD"])
+row.mos("pmos", MIN_L, BYP_INV_P_W, ["BYP"], ["bypb", "VDD"])
+row.mos("pmos", MIN_L, TRIM_GATE_P_W, ["bypb"], ["vtrim", "VPRE"])
+rows.append(row)
+
+column_right = max(row.x for row in rows)
+trunk_x, x = {}, column_right + 3.0
+for net in TRUNKS:
+    width = POWER_TRUNK_W if net in POWER else TRUNK_W
+    trunk_x[net] = x + width / 2
+    x += width + TRUNK_GAP
+field_right = x
+junctions = []
+
+# CIRCUIT COLUMN
+y = 0.0
+for row in rows:
+    found, below, above = row.finish(trunk_x)
+    base = y - below
+    place(top, row.cell, 0, base)
+    junctions += [(net, base + level) for net, level in found]
+    y = base + above + ROW_GAP
+column_top = y
+
+
+# CAPACITORS
+def cap_array(x0, y0, side, first, second):
+    """Units of both halves in two rows, ABBA over BAAB, each row with a TopMetal2 line for
+    each half that runs left to the trunk. The bottom plates share one Metal5 plate on VSS."""
+    unit = kit_cell("cmim", w=um(side), l=um(side))
+    columns = CAP_UNITS
+    for r in range(2):
+        base = y0 + r * (side + CAP_GAP)
+        order = [first, second, second, first] if r == 0 else [second, first, first, second]
+        for line, net in ((base + side / 4, first), (base + 3 * side / 4, second)):
+            rect(top, "TopMetal2", trunk_x[net] - 1.0, line - LINE_W / 2, x0 + columns * (side + CAP_GAP), line + LINE_W / 2)
+            via(top, trunk_x[net], line, "Metal3", "TopMetal2")
+            rect(top, "Metal4", trunk_x[net] - 0.25, line - 0.25, trunk_x[net] + 0.25, line + 0.25)
+            junctions.append((net, line))
+            for c in range(columns):
+                if order[c % 4] == net:
+                    for step in (-0.25, 0.25):
+                        via(top, x0 + c * (side + CAP_GAP) + side * (0.5 + step), line, "TopMetal1", "TopMetal2")
+        for c in range(columns):
+            place(top, unit, x0 + c * (side + CAP_GAP), base)
+    width, height = columns * (side + CAP_GAP) - CAP_GAP, 2 * side + CAP_GAP
+    rect(top, "Metal5", x0 - 1.0, y0 - 1.0, x0 + width + 1.0, y0 + height + 1.0)
+    strap(x0 - 1.0, y0 - 1.0, "VSS")
+    return width, height
+
+
+def strap(x_plate, y_bottom, net):
+    """A bottom plate to its trunk on Metal5, along the plate's lower edge."""
+    y = y_bottom + 1.0
+    rect(top, "Metal5", trunk_x[net] - 0.5, y - 1.0, x_plate + 0.5, y + 1.0)
+    for step in (-0.5, 0.5):
+        via(top, trunk_x[net], y + step, "Metal3", "Metal5")
+        rect(top, "Metal4", trunk_x[net] - 0.25, y + step - 0.25, trunk_x[net] + 0.25, y + step + 0.25)
+    junctions.extend([(net, y - 0.5), (net, y + 0.5)])
+
+
+caps_x = field_right + FIELD_TO_CAPS
+cap_y = 12.0
+width, height = cap_array(caps_x, cap_y, CO_SIDE / 2, "OUTP", "OUTN")
+cap_y += height + 8.0
+width, height = cap_array(caps_x, cap_y, CL_SIDE / 2, "XP", "XN")
+
+# The CMFB capacitor stands beside CL; its line runs between CL's two rows.
+cc_x = caps_x + width + 8.0
+cc_y = cap_y + height / 2 - CC_SIDE / 2
+place(top, kit_cell("cmim", w=um(CC_SIDE), l=um(CC_SIDE)), cc_x, cc_y)
+line = cap_y + height / 2
+rect(top, "TopMetal2", trunk_x["vtrim"] - 1.0, line - LINE_W / 2, cc_x + CC_SIDE, line + LINE_W / 2)
+via(top, trunk_x["vtrim"], line, "Metal3", "TopMetal2")
+rect(top, "Metal4", trunk_x["vtrim"] - 0.25, line - 0.25, trunk_x["vtrim"] + 0.25, line + 0.25)
+junctions.append(("vtrim", line))
+for step in (-0.25, 0.0, 0.25):
+    via(top, cc_x + CC_SIDE * (0.5 + step), line, "TopMetal1", "TopMetal2")
+rect(top, "Metal5", cc_x - 1.0, cc_y - 1.0, cc_x + CC_SIDE + 1.0, cc_y + CC_SIDE + 1.0)
+rect(top, "Metal5", cc_x - 1.0, cc_y - 1.0, cc_x + 1.0, cap_y - 4.0)
+rect(top, "Metal5", trunk_x["VDD"] - 0.5, cap_y - 6.0, cc_x + 1.0, cap_y - 4.0)
+for step in (-0.5, 0.5):
+    via(top, trunk_x["VDD"], cap_y - 5.0 + step, "Metal3", "Metal5")
+    rect(top, "Metal4", trunk_x["VDD"] - 0.25, cap_y - 5.0 + step - 0.25, trunk_x["VDD"] + 0.25, cap_y - 5.0 + step + 0.25)
+    junctions.append(("VDD", cap_y - 5.0 + step))
+
+cap_y += height + 8.0
+width, height = cap_array(caps_x, cap_y, CIN_SIDE / 2, "INP", "INN")
+caps_top = cap_y + height
+
+# CM SENSE RESISTORS
+# Four horizontal stripes under the capacitors, dummies outside, with a tap strip
+# above and below; the CMS ends are at the far side, and CMS comes back on Metal2.
+res_x = caps_x
+res_pitch = RCM_W + 1.0
+stripes = [("VSS", "VSS"), ("XP", "CMS"), ("XN", "CMS"), ("VSS", "VSS")]
+res_y = -12.0
+ties = []
+for n, (near, far) in enumerate(stripes):
+    y_stripe = res_y + (len(stripes) - n) * res_pitch
+    place(top, kit_cell("rppd", w=um(RCM_W), l=um(RCM_L)), res_x, y_stripe, 270)
+    ties.append((y_stripe - RCM_W / 2, near, far))
+for y_tap, edge in ((res_y - 0.6, "lower"), (res_y + (len(stripes) + 1) * res_pitch - 0.2, "upper")):
+    tap = kit_cell("ptap1", w=um(RCM_L + 1.0), l=um(0.78))
+    place(top, tap, res_x - 0.5, y_tap)
+    metal = boxes(tap, "Metal1")[0]
+    center = y_tap + metal.center().y
+    rect(top, "Metal1", trunk_x["VSS"] - 0.3, y_tap + metal.bottom, res_x - 0.5 + metal.right, y_tap + metal.top)
+    via(top, trunk_x["VSS"], center, "Metal1", "Metal3", 2, 2)
+    junctions.append(("VSS", center))
+    ties.append((center, edge, edge))
+near_x, far_x = res_x - 0.28, res_x + RCM_L + 0.28
+lower_tap, upper_tap = ties[4][0], ties[5][0]
+for end_x in (near_x, far_x):
+    rect(top, "Metal1", end_x - 0.15, ties[3][0], end_x + 0.15, lower_tap)
+    rect(top, "Metal1", end_x - 0.15, ties[0][0], end_x + 0.15, upper_tap)
+rect(top, "Metal1", far_x - 0.15, ties[2][0], far_x + 0.15, ties[1][0])
+via(top, far_x, ties[1][0], "Metal1", "Metal2")
+rect(top, "Metal2", trunk_x["CMS"] - 0.2, ties[0][0] - 0.15, far_x + 0.15, ties[0][0] + 0.15)
+rect(top, "Metal2", far_x - 0.15, ties[0][0], far_x + 0.15, ties[1][0])
+via(top, trunk_x["CMS"], ties[0][0], "Metal2", "Metal3")
+junctions.append(("CMS", ties[0][0]))
+for y_stripe, net, _ in ties[1:3]:
+    via(top, near_x, y_stripe, "Metal1", "Metal2")
+    rect(top, "Metal2", trunk_x[net] - 0.2, y_stripe - 0.15, near_x + 0.15, y_stripe + 0.15)
+    via(top, trunk_x[net], y_stripe, "Metal2", "Metal3")
+    junctions.append((net, y_stripe))
+
+# TRUNKS AND PORT LABELS
+for net in TRUNKS:
+    levels = [level for name, level in junctions if name == net]
+    width = POWER_TRUNK_W if net in POWER else TRUNK_W
+    x = trunk_x[net]
+    rect(top, "Metal3", x - width / 2, min(levels) - 0.6, x + width / 2, max(levels) + 0.6)
+    if net in PORTS:
+        top.shapes(layout.layer(*LAYERS["Metal3.label"])).insert(db.DText(net, x, max(levels) + 0.3))
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+box = top.dbbox()
+print(f"wrote {OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")

@@ -1,7 +1,8 @@
 CONFIG := signoff/cowbiq.toml
 SIM := signoff sim $(CONFIG)
+PYTHON_EXE ?= python3
 
-.PHONY: rx test unit signoff sim-all rx-long selftest-sweep selftest-corners clean
+.PHONY: rx test unit signoff layout layout-png sim-all rx-long selftest-sweep selftest-corners clean
 
 # MAIN JOB
 rx:
@@ -16,6 +17,15 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+
+# LAYOUT
+# The drawn TIA channel, build/gds/tia.gds, which both sign-off configurations read.
+layout:
+	$(PYTHON_EXE) layout/tia.py
+
+# doc/tia_layout.png is committed: remake it after a change to the drawing.
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
 
 # LONGER RUNS
 # Each bench at each corner, one at a time, as a designer would while working.

@@ -30,11 +30,11 @@ DIO_PULL_W = 0.5             # xdio
 BYP_INV_P_W, BYP_INV_N_W = 2.0, 1.0          # xbi1, xbi2
 TRIM_GATE_N_W, TRIM_GATE_P_W = 2.0, 2.0      # xtgn, xtgp
 MIN_L = 0.13
-CIN_SIDE = 94.0              # one half, as a square of the schematic's area
-CL_SIDE = 39.0
-CO_SIDE = 23.8
+CAP_UNITS = 4                # units of each half's Cin, CL and Co, even
+CIN_UNIT = 47.0              # side of one unit
+CL_UNIT = 19.5
+CO_UNIT = 11.9
 CC_SIDE = 36.5               # xcc
-CAP_UNITS = 4                # units of each half's Cin, CL and Co
 
 # RULES AND PITCHES (um)
 BUS_W, POWER_BUS_W = 0.3, 0.8
@@ -46,13 +46,17 @@ ROW_GAP = 2.5
 DEVICE_GAP = 1.2
 RES_GAP = 0.9
 CAP_GAP = 2.0
-LINE_W = 2.4                 # TopMetal2 lines over the MIM units
+LINE_W = 2.4                 # TopMetal2 lines beside the MIM units
+LINE_PITCH = LINE_W + 2.2
+EDGE_LINE = 1.0 + LINE_W / 2   # MIM edge to the centre of a line outside it
 FIELD_TO_CAPS = 6.0
 POWER = {"VDD", "VSS", "vsp"}
+P_HALF = {"INP", "GP", "XP", "OUTP"}
+N_HALF = {"INN", "GN", "XN", "OUTN"}
 
-# Trunks from left to right; the nets of the MIMs are nearest the capacitors.
-TRUNKS = ["VSS", "VDD", "vsp", "PD", "PDB", "BYP", "bypb", "VPRE", "dio", "CMG", "VCM",
-          "GP", "GN", "CMS", "vtrim", "OUTP", "OUTN", "XP", "XN", "INP", "INN"]
+# Trunks from left to right. The two halves' nets are kept apart, with quiet nets between.
+TRUNKS = ["VSS", "VDD", "vsp", "PD", "PDB", "BYP", "bypb", "VPRE", "dio", "CMG", "GP", "CMS", "GN",
+          "vtrim", "XP", "OUTP", "INP", "VCM", "INN", "OUTN", "XN"]
 PORTS = ["VDD", "VSS", "INP", "INN", "GP", "GN", "XP", "XN", "OUTP", "OUTN", "CMS", "CMG",
          "VCM", "VPRE", "PD", "PDB", "BYP"]
 
@@ -144,11 +148,14 @@ class Row:
         junctions = []
         sides = {}
         for side in ("bottom", "top"):
-            nets = list(dict.fromkeys(net for net, _, _, where in self.pins if where == side))
+            nets = bus_order(net for net, _, _, where in self.pins if where == side)
             start = 0.0 if side == "bottom" else max(y for _, _, y, where in self.pins if where == side)
             sign = -1 if side == "bottom" else 1
             level, lines = start + sign * FIRST_BUS, {}
             for net in nets:
+                if net is None:
+                    level += sign * BUS_PITCH
+                    continue
                 width = POWER_BUS_W if net in POWER else BUS_W
                 level += sign * width / 2
                 lines[net] = level
@@ -180,6 +187,16 @@ class Row:
         if self.well:
             rect(self.cell, "NWell", -0.6, -0.6, self.x + 0.6, tap_y + height + 0.4)
         return junctions, sides["bottom"][1] - 0.3, tap_y + height + (0.4 if self.well else 0)
+
+
+def bus_order(nets):
+    """The P half's buses, then the others, then the N half's, so that no bus of one half
+    runs beside one of the other; an empty track parts them where nothing else can."""
+    nets = list(dict.fromkeys(nets))
+    first = [net for net in nets if net in P_HALF]
+    middle = [net for net in nets if net not in P_HALF | N_HALF]
+    last = [net for net in nets if net in N_HALF]
+    return first + (middle or ([None] if first and last else [])) + last
 
 
 def inverter_gates(first, second, dummy):
@@ -270,69 +287,78 @@ column_top = y
 
 
 # CAPACITORS
-def cap_array(x0, y0, side, first, second):
-    """Units of both halves in two rows, ABBA over BAAB, each row with a TopMetal2 line for
-    each half that runs left to the trunk. The bottom plates share one Metal5 plate on VSS."""
-    unit = kit_cell("cmim", w=um(side), l=um(side))
-    columns = CAP_UNITS
-    for r in range(2):
-        base = y0 + r * (side + CAP_GAP)
-        order = [first, second, second, first] if r == 0 else [second, first, first, second]
-        for line, net in ((base + side / 4, first), (base + 3 * side / 4, second)):
-            rect(top, "TopMetal2", trunk_x[net] - 1.0, line - LINE_W / 2, x0 + columns * (side + CAP_GAP), line + LINE_W / 2)
-            via(top, trunk_x[net], line, "Metal3", "TopMetal2")
-            rect(top, "Metal4", trunk_x[net] - 0.25, line - 0.25, trunk_x[net] + 0.25, line + 0.25)
-            junctions.append((net, line))
-            for c in range(columns):
-                if order[c % 4] == net:
-                    for step in (-0.25, 0.25):
-                        via(top, x0 + c * (side + CAP_GAP) + side * (0.5 + step), line, "TopMetal1", "TopMetal2")
-        for c in range(columns):
-            place(top, unit, x0 + c * (side + CAP_GAP), base)
-    width, height = columns * (side + CAP_GAP) - CAP_GAP, 2 * side + CAP_GAP
-    rect(top, "Metal5", x0 - 1.0, y0 - 1.0, x0 + width + 1.0, y0 + height + 1.0)
-    strap(x0 - 1.0, y0 - 1.0, "VSS")
-    return width, height
+def line(net, y, right):
+    """A TopMetal2 line from the right back to its net's trunk, with the stack down to it."""
+    rect(top, "TopMetal2", trunk_x[net] - 1.0, y - LINE_W / 2, right, y + LINE_W / 2)
+    via(top, trunk_x[net], y, "Metal3", "TopMetal2")
+    rect(top, "Metal4", trunk_x[net] - 0.25, y - 0.25, trunk_x[net] + 0.25, y + 0.25)
+    junctions.append((net, y))
 
 
-def strap(x_plate, y_bottom, net):
-    """A bottom plate to its trunk on Metal5, along the plate's lower edge."""
-    y = y_bottom + 1.0
-    rect(top, "Metal5", trunk_x[net] - 0.5, y - 1.0, x_plate + 0.5, y + 1.0)
+def strap(x_plate, y, net):
+    """A bottom plate to its trunk, on Metal5 centred at y."""
+    rect(top, "Metal5", trunk_x[net] - 0.5, y - 1.0, x_plate, y + 1.0)
     for step in (-0.5, 0.5):
         via(top, trunk_x[net], y + step, "Metal3", "Metal5")
         rect(top, "Metal4", trunk_x[net] - 0.25, y + step - 0.25, trunk_x[net] + 0.25, y + step + 0.25)
-    junctions.extend([(net, y - 0.5), (net, y + 0.5)])
+        junctions.append((net, y + step))
 
+
+def tap_unit(x, y, reach, count=2):
+    """TopVia2 at the unit's edge, and TopMetal2 over the unit itself out to its line."""
+    span = (count - 1) * 1.2
+    for n in range(count):
+        via(top, x - span + 2.4 * n, y, "TopMetal1", "TopMetal2")
+    rect(top, "TopMetal2", x - span - 1.0, min(y - 1.0, reach), x + span + 1.0, max(y + 1.0, reach))
+
+
+def cap_array(x0, y0, side, first, second):
+    """Units of both halves in two rows, ABBA over BAAB. The first half's line runs between
+    the rows and the second half's lines along the outer edges, so no line passes over a
+    unit of the other half. The bottom plates share one Metal5 plate on VSS."""
+    pitch = side + CAP_GAP
+    unit = kit_cell("cmim", w=um(side), l=um(side))
+    rows_y = [y0, y0 + side + LINE_W + 2.0]
+    middle = y0 + side + LINE_W / 2 + 1.0
+    lower, upper = y0 - EDGE_LINE, rows_y[1] + side + EDGE_LINE
+    right = x0 + CAP_UNITS * pitch - CAP_GAP
+    for r, base in enumerate(rows_y):
+        order = [first, second, second, first] if r == 0 else [second, first, first, second]
+        for c in range(CAP_UNITS):
+            x = x0 + c * pitch
+            place(top, unit, x, base)
+            toward_middle = order[c % 4] == first
+            at_top = toward_middle == (r == 0)
+            reach = middle if toward_middle else (lower if r == 0 else upper)
+            tap_unit(x + side / 2, base + side - 1.5 if at_top else base + 1.5, reach)
+    line(first, middle, right)
+    line(second, lower, right)
+    line(second, upper, right)
+    rect(top, "Metal5", x0 - 1.0, y0 - 1.0, right + 1.0, rows_y[1] + side + 1.0)
+    strap(x0 - 0.5, y0, "VSS")
+    return right, upper
+
+
+assert CAP_UNITS % 2 == 0
 
 caps_x = field_right + FIELD_TO_CAPS
-cap_y = 12.0
-width, height = cap_array(caps_x, cap_y, CO_SIDE / 2, "OUTP", "OUTN")
-cap_y += height + 8.0
-width, height = cap_array(caps_x, cap_y, CL_SIDE / 2, "XP", "XN")
+right, edge = cap_array(caps_x, 2.0, CO_UNIT, "OUTP", "OUTN")
 
-# The CMFB capacitor stands beside CL; its line runs between CL's two rows.
-cc_x = caps_x + width + 8.0
-cc_y = cap_y + height / 2 - CC_SIDE / 2
-place(top, kit_cell("cmim", w=um(CC_SIDE), l=um(CC_SIDE)), cc_x, cc_y)
-line = cap_y + height / 2
-rect(top, "TopMetal2", trunk_x["vtrim"] - 1.0, line - LINE_W / 2, cc_x + CC_SIDE, line + LINE_W / 2)
-via(top, trunk_x["vtrim"], line, "Metal3", "TopMetal2")
-rect(top, "Metal4", trunk_x["vtrim"] - 0.25, line - 0.25, trunk_x["vtrim"] + 0.25, line + 0.25)
-junctions.append(("vtrim", line))
-for step in (-0.25, 0.0, 0.25):
-    via(top, cc_x + CC_SIDE * (0.5 + step), line, "TopMetal1", "TopMetal2")
-rect(top, "Metal5", cc_x - 1.0, cc_y - 1.0, cc_x + CC_SIDE + 1.0, cc_y + CC_SIDE + 1.0)
-rect(top, "Metal5", cc_x - 1.0, cc_y - 1.0, cc_x + 1.0, cap_y - 4.0)
-rect(top, "Metal5", trunk_x["VDD"] - 0.5, cap_y - 6.0, cc_x + 1.0, cap_y - 4.0)
-for step in (-0.5, 0.5):
-    via(top, trunk_x["VDD"], cap_y - 5.0 + step, "Metal3", "Metal5")
-    rect(top, "Metal4", trunk_x["VDD"] - 0.25, cap_y - 5.0 + step - 0.25, trunk_x["VDD"] + 0.25, cap_y - 5.0 + step + 0.25)
-    junctions.append(("VDD", cap_y - 5.0 + step))
+# CMFB capacitor beside CL. Its own plate is on VDD, strapped in below CL, and its vtrim
+# line runs in the gap under CL.
+supply_y = edge + LINE_PITCH / 2
+trim_y = edge + LINE_PITCH
+cl_y = trim_y + LINE_PITCH + EDGE_LINE
+right, edge = cap_array(caps_x, cl_y, CL_UNIT, "XP", "XN")
+cc_x = right + 8.0
+place(top, kit_cell("cmim", w=um(CC_SIDE), l=um(CC_SIDE)), cc_x, cl_y)
+tap_unit(cc_x + CC_SIDE / 2, cl_y + 1.5, trim_y, 3)
+line("vtrim", trim_y, cc_x + CC_SIDE / 2)
+rect(top, "Metal5", cc_x - 1.0, cl_y - 1.0, cc_x + CC_SIDE + 1.0, cl_y + CC_SIDE + 1.0)
+rect(top, "Metal5", cc_x - 1.0, supply_y - 1.0, cc_x + 1.0, cl_y)
+strap(cc_x, supply_y, "VDD")
 
-cap_y += height + 8.0
-width, height = cap_array(caps_x, cap_y, CIN_SIDE / 2, "INP", "INN")
-caps_top = cap_y + height
+right, edge = cap_array(caps_x, edge + LINE_PITCH + EDGE_LINE, CIN_UNIT, "INP", "INN")
 
 # CM SENSE RESISTORS
 # Four horizontal stripes under the capacitors, dummies outside, with a tap strip

@@ -21,10 +21,6 @@ cw5 pdi   VSS 40f
 cw6 pdb   VSS 40f
 cw7 ten   VSS 30f
 cw8 vnref VSS 20f
-cw9  XIP VSS 20f
-cw10 XIN VSS 20f
-cw11 XQP VSS 20f
-cw12 XQN VSS 20f
 .ends
 
 * WHOLE CORE

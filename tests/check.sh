@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The project's test command: unit tests of the measurement scripts, then the sign-off run.
+# The project's test command: unit tests of the measurement scripts, the drawn TIA channel, then the sign-off runs.
 set -u
 cd "$(dirname "$0")/.."
 passed=0
@@ -15,10 +15,11 @@ step() {
   fi
 }
 
-signoff_cowbiq() {
-  local log=build/signoff-cowbiq.log
+signoff_run() {
+  local name=$1
+  local log=build/signoff-$name.log
   mkdir -p build
-  signoff run signoff/cowbiq.toml 2>&1 | tee "$log"
+  signoff run "signoff/$name.toml" 2>&1 | tee "$log"
   local verdict
   verdict=$(tail -n 1 "$log")
   case "$verdict" in
@@ -40,7 +41,9 @@ dead_part_fails() {
 }
 
 step "measurement unit tests" python3 -m unittest discover -s tests -v
-step "signoff run cowbiq" signoff_cowbiq
+step "draw the TIA channel" make layout
+step "signoff run tia" signoff_run tia
+step "signoff run cowbiq" signoff_run cowbiq
 step "dead part fails its self-test" dead_part_fails
 
 echo "=== pending (signoff/pending)"

@@ -114,6 +114,7 @@ class Row:
         self.cell = layout.create_cell(name)
         self.well = well
         self.x = 0.0
+        self.right = 0.0
         self.pins = []
 
     def mos(self, kind, length, finger_w, gates, strips):
@@ -131,20 +132,21 @@ class Row:
             rect(self.cell, "GatPoly", x - pad / 2, activ.top + 0.25, x + pad / 2, activ.top + 0.55)
             via(self.cell, x, activ.top + 0.4, "GatPoly", "Metal1")
             self.pins.append((net, x, activ.top + 0.4, "top"))
-        self.x += activ.width() + DEVICE_GAP
+        self.right = self.x + activ.width()
+        self.x = self.right + DEVICE_GAP
 
     def resistor(self, width, length, upper, lower):
         place(self.cell, kit_cell("rppd", w=um(width), l=um(length)), self.x, 0)
         self.pins.append((upper, self.x + width / 2, length + 0.28, "top"))
         self.pins.append((lower, self.x + width / 2, -0.28, "bottom"))
-        self.x += width + RES_GAP
+        self.right = self.x + width
+        self.x = self.right + RES_GAP
 
     def gap(self, space):
         self.x += space
 
     def finish(self, trunk_x):
         """Draw buses, drops and the tap; return the junctions with the trunks and the extent."""
-        self.x -= DEVICE_GAP
         junctions = []
         sides = {}
         for side in ("bottom", "top"):
@@ -177,7 +179,7 @@ class Row:
         tap_net = self.well or "VSS"
         tap_y = sides["top"][1] + 0.6
         kind, height = ("ntap1", 1.0) if self.well else ("ptap1", 0.78)
-        tap = kit_cell(kind, w=um(self.x), l=um(height))
+        tap = kit_cell(kind, w=um(self.right), l=um(height))
         place(self.cell, tap, 0, tap_y)
         metal = boxes(tap, "Metal1")[0]
         rect(self.cell, "Metal1", metal.right - 0.5, tap_y + metal.bottom, trunk_x[tap_net] + 0.3, tap_y + metal.top)
@@ -185,7 +187,7 @@ class Row:
         via(self.cell, trunk_x[tap_net], center, "Metal1", "Metal3", 2, 2)
         junctions.append((tap_net, center))
         if self.well:
-            rect(self.cell, "NWell", -0.6, -0.6, self.x + 0.6, tap_y + height + 0.4)
+            rect(self.cell, "NWell", -0.6, -0.6, self.right + 0.6, tap_y + height + 0.4)
         return junctions, sides["bottom"][1] - 0.3, tap_y + height + (0.4 if self.well else 0)
 
 
@@ -245,12 +247,15 @@ bypass(row, "INN", "XN")
 rows.append(row)
 
 row = Row("row_resistors")
-for width, length, pairs in ((RT_W, RT_L, [("INP", "XP"), ("INN", "XN")]), (RO_W, RO_L, [("XP", "OUTP"), ("XN", "OUTN")])):
-    row.resistor(width, length, "VSS", "VSS")
-    for upper, lower in pairs:
-        row.resistor(width, length, upper, lower)
-    row.resistor(width, length, "VSS", "VSS")
-    row.gap(DEVICE_GAP)
+row.resistor(RT_W, RT_L, "VSS", "VSS")
+row.resistor(RT_W, RT_L, "INP", "XP")
+row.resistor(RT_W, RT_L, "INN", "XN")
+row.resistor(RT_W, RT_L, "VSS", "VSS")
+row.gap(DEVICE_GAP)
+row.resistor(RO_W, RO_L, "VSS", "VSS")
+row.resistor(RO_W, RO_L, "XP", "OUTP")
+row.resistor(RO_W, RO_L, "XN", "OUTN")
+row.resistor(RO_W, RO_L, "VSS", "VSS")
 rows.append(row)
 
 row = Row("row_inverter_p", well="vsp")
@@ -266,7 +271,7 @@ row.mos("pmos", MIN_L, BYP_INV_P_W, ["BYP"], ["bypb", "VDD"])
 row.mos("pmos", MIN_L, TRIM_GATE_P_W, ["bypb"], ["vtrim", "VPRE"])
 rows.append(row)
 
-column_right = max(row.x for row in rows)
+column_right = max(row.right for row in rows)
 trunk_x, x = {}, column_right + 3.0
 for net in TRUNKS:
     width = POWER_TRUNK_W if net in POWER else TRUNK_W

@@ -62,6 +62,84 @@ The datasheet transimpedance in test mode (OUTxN - OUTxP over the test current) 
 8.77 kOhm at typical; at another corner it is that figure scaled by the corner's rppd
 sheet resistance, which the selftest bench reads from a reference resistor.
 
+## Layout of the TIA channel
+
+The TIA channel (`tia`, both halves with their CMFB) is the one drawn block. `layout/tia.py`
+draws it with klayout.db from the kit's SG13_dev PCells (nmos, pmos, rppd, cmim, ntap1,
+ptap1, via_stack) and plain shapes, and writes `build/gds/tia.gds` with top cell `tia`.
+Every size is a constant at the top of the script and follows `spice/tia.spice`, so a
+re-sized schematic is redrawn by editing those constants and running `make layout`. The
+script asserts what its patterns need: an even finger count for each inverter device, an
+even number of MIM units and fingers on the 10 nm grid.
+
+The floorplan has three parts.
+- A column of six device rows on the left: the small NMOS (clamps, vsp pull-down, CMFB
+  pair, trim gate and bypass inverter), the inverter NMOS, the RT bypass switches with
+  their dummies, the RT and Ro resistors, the inverter PMOS in its own well on vsp, and
+  the header and the other PMOS in a well on VDD. In each row every gate and upper
+  resistor end goes up on Metal1 to a Metal2 bus above the devices, every other terminal
+  down to a bus below, and a tap strip (ptap1, or ntap1 in a well) lies over the upper
+  buses, so every device has its substrate or well tie in its own row, a few microns away.
+- A field of vertical Metal3 trunks, one for each net, which every bus and capacitor line
+  joins. The port labels are on these trunks (Metal3 text, 30/25).
+- The MIM block on the right: Co, then CL with the 2 pF CMFB capacitor beside it, then Cin,
+  all on one Metal5 bottom plate on VSS (the CMFB capacitor has its own plate on VDD),
+  with the two RCM stripes under it.
+
+Matching follows the usual rules.
+- The inverter PMOS and NMOS of both halves are each one row of 50 fingers: two-finger
+  units of the P and N halves in ABBA order, which puts both centroids at the middle,
+  and a shorted dummy finger at each end.
+- RT, Ro and RCM are drawn in pairs side by side with a dummy stripe at each end.
+- Cin, CL and Co are each four equal units a half (the schematic says `m=4`), in two rows
+  ABBA over BAAB. The P half's TopMetal2 line runs between the rows and the N half's lines
+  along the outer edges, and each unit reaches its line over its own plate, so no line
+  crosses a unit of the other half.
+- The buses of the P half, then the others, then the N half's are stacked in that order,
+  so no bus of one half runs beside one of the other. With the line scheme above, this
+  took the extracted coupling from XP to XN from 73 fF to 14 fF.
+
+The drawn channel measures 266.9 x 210.8 um (56,267 um2), of which 23,179 um2 is MIM. The
+column and the trunk field leave room above them, which a later floorplan can use.
+
+The checks and the extracted figures below come from one `signoff run signoff/tia.toml`
+(SIGNOFF PASS, 32 s, 61 CPU seconds). Its bench `tia_ac` drives an I and a Q channel, both
+drawn, from the bias block and the mixer's on-state equivalent, with 500 fF on each
+output, and reports the worse of both channels and both sidebands. The Q channel is
+there because the charge term of the on-state equivalent ties each path to the one
+before it.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout decks | no violation |
+| LVS | 35 devices and 17 ports match |
+| Extracted wiring | 1083 fF (XP 153, XN 166, OUTP 43, OUTN 48 fF to all other nets) |
+| Planted fault `tests/faults/rt_short.patch` | caught by lvs |
+
+| tia_ac figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| tia_droop, extracted (dB) | at least -3 | -0.52 | -1.42 | -0.06 |
+| tia_droop, schematic (dB) | | -0.35 | -1.14 | -0.03 |
+| Peak, extracted (dB) | | 0.36 | 0.43 | 0.28 |
+| Attenuation at 80 MHz, extracted (dB) | | 22.5 | 26.3 | 18.7 |
+
+The schematic figures are `signoff sim signoff/tia.toml tia_ac --corner C --schematic`.
+The extracted channel loses 0.2 dB of droop at tt and 0.3 dB at slow against the
+schematic. Its wiring adds about 160 fF to XP and XN (some 7 % of CL) and 45 fF to OUTP
+and OUTN (5 % of Co).
+
+`signoff/cowbiq.toml` gives `tia` its layout, so every cowbiq bench now runs the
+extracted channel, and the estimated wire loads on XIP to XQN are gone. The baseband
+bench, `signoff sim signoff/cowbiq.toml bb --corner C` with and without `--schematic`:
+
+| bb figure | tt extracted | tt schematic | slow extracted | slow schematic |
+|---|---|---|---|---|
+| Droop (dB) | -0.53 | -0.35 | -1.44 | -1.15 |
+| Peak (dB) | 0.36 | 0.38 | 0.44 | 0.45 |
+| Attenuation at 80 MHz (dB) | 22.6 | 21.8 | 26.4 | 25.6 |
+
+The Results table above predates the drawn channel and was taken on the schematic.
+
 ## Running it
 
 The design is hand-written SPICE under `spice/`, one block a file, with plain ngspice
@@ -75,10 +153,12 @@ built yet.
 | Command | What it does |
 |---|---|
 | `make rx` | the main job: the whole-circuit receive bench at typical, printing its figures |
-| `make test` | the tests, as CI runs them: unit tests of the measurement script, then `signoff run signoff/cowbiq.toml` |
+| `make test` | the tests, as CI runs them: unit tests of the measurement script, `make layout`, then `signoff run signoff/tia.toml` and `signoff run signoff/cowbiq.toml` |
+| `make layout` | draws the TIA channel into `build/gds/tia.gds` (`make layout-png` also redraws `doc/tia_layout.png`) |
 
 Also needed: ngspice 45 with the OSDI models of the IHP kit at `$PDK_ROOT/ihp-sg13g2`,
-Python 3 with NumPy, and make. `bash .ci/run` installs what is missing and runs
+Python 3 with NumPy, the klayout Python module (`make layout` runs `$PYTHON_EXE`, or
+python3 where that is unset) and make. `bash .ci/run` installs what is missing and runs
 `make test`.
 
 Longer runs that CI does not make are make targets: `make rx-long` (the receive bench
@@ -116,4 +196,5 @@ The self-test interface follows these rules.
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/failures.md`: design failures met so far, with cause and fix.
+- `doc/tia_layout.png`: the drawn TIA channel, made by `make layout-png`.
 - `signoff/pending`: what is not met or not built yet, with the reason.

@@ -30,16 +30,20 @@ DIO_PULL_W = 0.5             # xdio
 BYP_INV_P_W, BYP_INV_N_W = 2.0, 1.0          # xbi1, xbi2
 TRIM_GATE_N_W, TRIM_GATE_P_W = 2.0, 2.0      # xtgn, xtgp
 MIN_L = 0.13
-CAP_UNITS = 4                # units of each half's Cin, CL and Co, even
+CAP_UNITS = 4                # units of each half's Cin, CL and Co
 CIN_UNIT = 47.0              # side of one unit
 CL_UNIT = 19.5
 CO_UNIT = 11.9
 CC_SIDE = 36.5               # xcc
 
+# The ABBA patterns need even counts.
+assert INV_FINGERS % 2 == 0 and CAP_UNITS % 2 == 0
+
 # RULES AND PITCHES (um)
 BUS_W, POWER_BUS_W = 0.3, 0.8
 BUS_PITCH = 0.6
 FIRST_BUS = 1.2              # device edge to the first bus
+GATE_PAD = 0.25              # Activ to the poly pad of a gate contact
 TRUNK_W, POWER_TRUNK_W = 0.3, 1.2
 TRUNK_GAP = 0.4
 ROW_GAP = 2.5
@@ -125,13 +129,13 @@ class Row:
         activ = boxes(device, "Activ")[-1]
         for box, net in zip(boxes(device, "Metal1"), strips):
             self.pins.append((net, self.x + box.center().x, 0.0, "bottom"))
-        pad = max(0.3, length)
+        pad, contact = max(0.3, length), activ.top + GATE_PAD + 0.15
         for box, net in zip(boxes(device, "GatPoly"), gates):
             x = self.x + box.center().x
-            rect(self.cell, "GatPoly", self.x + box.left, box.top - 0.01, self.x + box.right, activ.top + 0.25)
-            rect(self.cell, "GatPoly", x - pad / 2, activ.top + 0.25, x + pad / 2, activ.top + 0.55)
-            via(self.cell, x, activ.top + 0.4, "GatPoly", "Metal1")
-            self.pins.append((net, x, activ.top + 0.4, "top"))
+            rect(self.cell, "GatPoly", self.x + box.left, box.top - 0.01, self.x + box.right, contact - 0.15)
+            rect(self.cell, "GatPoly", x - pad / 2, contact - 0.15, x + pad / 2, contact + 0.15)
+            via(self.cell, x, contact, "GatPoly", "Metal1")
+            self.pins.append((net, x, contact, "top"))
         self.right = self.x + activ.width()
         self.x = self.right + DEVICE_GAP
 
@@ -217,16 +221,13 @@ def inverter_strips(source, first, second):
     return strips + [source]
 
 
-assert INV_FINGERS % 2 == 0
-
-
 def bypass(row, inner, outer):
     gates = ["BYP"] * BYPASS_FINGERS + ["bypb"] * BYPASS_DUMMY_FINGERS
     strips = [inner if n % 2 == 0 else outer for n in range(BYPASS_FINGERS + 1)] + [inner] * BYPASS_DUMMY_FINGERS
     row.mos("nmos", MIN_L, BYPASS_FINGER_W, gates, strips)
 
 
-# TRUNK FIELD
+# DEVICE ROWS
 rows = []
 
 row = Row("row_nmos")
@@ -271,8 +272,8 @@ row.mos("pmos", MIN_L, BYP_INV_P_W, ["BYP"], ["bypb", "VDD"])
 row.mos("pmos", MIN_L, TRIM_GATE_P_W, ["bypb"], ["vtrim", "VPRE"])
 rows.append(row)
 
-column_right = max(row.right for row in rows)
-trunk_x, x = {}, column_right + 3.0
+# TRUNK FIELD
+trunk_x, x = {}, max(row.right for row in rows) + 3.0
 for net in TRUNKS:
     width = POWER_TRUNK_W if net in POWER else TRUNK_W
     trunk_x[net] = x + width / 2
@@ -288,7 +289,6 @@ for row in rows:
     place(top, row.cell, 0, base)
     junctions += [(net, base + level) for net, level in found]
     y = base + above + ROW_GAP
-column_top = y
 
 
 # CAPACITORS
@@ -344,8 +344,6 @@ def cap_array(x0, y0, side, first, second):
     return right, upper
 
 
-assert CAP_UNITS % 2 == 0
-
 caps_x = field_right + FIELD_TO_CAPS
 right, edge = cap_array(caps_x, 2.0, CO_UNIT, "OUTP", "OUTN")
 
@@ -366,42 +364,46 @@ strap(cc_x, supply_y, "VDD")
 right, edge = cap_array(caps_x, edge + LINE_PITCH + EDGE_LINE, CIN_UNIT, "INP", "INN")
 
 # CM SENSE RESISTORS
-# Four horizontal stripes under the capacitors, dummies outside, with a tap strip
-# above and below; the CMS ends are at the far side, and CMS comes back on Metal2.
-res_x = caps_x
-res_pitch = RCM_W + 1.0
-stripes = [("VSS", "VSS"), ("XP", "CMS"), ("XN", "CMS"), ("VSS", "VSS")]
-res_y = -12.0
-ties = []
-for n, (near, far) in enumerate(stripes):
-    y_stripe = res_y + (len(stripes) - n) * res_pitch
-    place(top, kit_cell("rppd", w=um(RCM_W), l=um(RCM_L)), res_x, y_stripe, 270)
-    ties.append((y_stripe - RCM_W / 2, near, far))
-for y_tap, edge in ((res_y - 0.6, "lower"), (res_y + (len(stripes) + 1) * res_pitch - 0.2, "upper")):
+# Four stripes under the capacitors, a dummy on each side, between two tap strips. The XP
+# and XN ends face the trunks; CMS joins at the far end and comes back on Metal2 over the
+# upper dummy.
+res_bottom, res_pitch = -12.0, RCM_W + 1.0
+centres = []
+for n in range(4):
+    edge = res_bottom + (4 - n) * res_pitch
+    place(top, kit_cell("rppd", w=um(RCM_W), l=um(RCM_L)), caps_x, edge, 270)
+    centres.append(edge - RCM_W / 2)
+dummy_upper, sense_p, sense_n, dummy_lower = centres
+
+taps = []
+for tap_y in (res_bottom - 0.6, res_bottom + 5 * res_pitch - 0.2):
     tap = kit_cell("ptap1", w=um(RCM_L + 1.0), l=um(0.78))
-    place(top, tap, res_x - 0.5, y_tap)
+    place(top, tap, caps_x - 0.5, tap_y)
     metal = boxes(tap, "Metal1")[0]
-    center = y_tap + metal.center().y
-    rect(top, "Metal1", trunk_x["VSS"] - 0.3, y_tap + metal.bottom, res_x - 0.5 + metal.right, y_tap + metal.top)
-    via(top, trunk_x["VSS"], center, "Metal1", "Metal3", 2, 2)
-    junctions.append(("VSS", center))
-    ties.append((center, edge, edge))
-near_x, far_x = res_x - 0.28, res_x + RCM_L + 0.28
-lower_tap, upper_tap = ties[4][0], ties[5][0]
+    centre = tap_y + metal.center().y
+    rect(top, "Metal1", trunk_x["VSS"] - 0.3, tap_y + metal.bottom, caps_x - 0.5 + metal.right, tap_y + metal.top)
+    via(top, trunk_x["VSS"], centre, "Metal1", "Metal3", 2, 2)
+    junctions.append(("VSS", centre))
+    taps.append(centre)
+tap_lower, tap_upper = taps
+
+near_x, far_x = caps_x - 0.28, caps_x + RCM_L + 0.28
 for end_x in (near_x, far_x):
-    rect(top, "Metal1", end_x - 0.15, ties[3][0], end_x + 0.15, lower_tap)
-    rect(top, "Metal1", end_x - 0.15, ties[0][0], end_x + 0.15, upper_tap)
-rect(top, "Metal1", far_x - 0.15, ties[2][0], far_x + 0.15, ties[1][0])
-via(top, far_x, ties[1][0], "Metal1", "Metal2")
-rect(top, "Metal2", trunk_x["CMS"] - 0.2, ties[0][0] - 0.15, far_x + 0.15, ties[0][0] + 0.15)
-rect(top, "Metal2", far_x - 0.15, ties[0][0], far_x + 0.15, ties[1][0])
-via(top, trunk_x["CMS"], ties[0][0], "Metal2", "Metal3")
-junctions.append(("CMS", ties[0][0]))
-for y_stripe, net, _ in ties[1:3]:
-    via(top, near_x, y_stripe, "Metal1", "Metal2")
-    rect(top, "Metal2", trunk_x[net] - 0.2, y_stripe - 0.15, near_x + 0.15, y_stripe + 0.15)
-    via(top, trunk_x[net], y_stripe, "Metal2", "Metal3")
-    junctions.append((net, y_stripe))
+    rect(top, "Metal1", end_x - 0.15, dummy_lower, end_x + 0.15, tap_lower)
+    rect(top, "Metal1", end_x - 0.15, dummy_upper, end_x + 0.15, tap_upper)
+
+rect(top, "Metal1", far_x - 0.15, sense_n, far_x + 0.15, sense_p)
+via(top, far_x, sense_p, "Metal1", "Metal2")
+rect(top, "Metal2", far_x - 0.15, sense_p, far_x + 0.15, dummy_upper)
+rect(top, "Metal2", trunk_x["CMS"] - 0.2, dummy_upper - 0.15, far_x + 0.15, dummy_upper + 0.15)
+via(top, trunk_x["CMS"], dummy_upper, "Metal2", "Metal3")
+junctions.append(("CMS", dummy_upper))
+
+for centre, net in ((sense_p, "XP"), (sense_n, "XN")):
+    via(top, near_x, centre, "Metal1", "Metal2")
+    rect(top, "Metal2", trunk_x[net] - 0.2, centre - 0.15, near_x + 0.15, centre + 0.15)
+    via(top, trunk_x[net], centre, "Metal2", "Metal3")
+    junctions.append((net, centre))
 
 # TRUNKS AND PORT LABELS
 for net in TRUNKS:

@@ -79,7 +79,7 @@ The floorplan has three parts.
   the header and the other PMOS in a well on VDD. In each row every gate and upper
   resistor end goes up on Metal1 to a Metal2 bus above the devices, every other terminal
   down to a bus below, and a tap strip (ptap1, or ntap1 in a well) lies over the upper
-  buses, so every device has its substrate or well tie in its own row, a few microns away.
+  buses, so every device has its substrate or well tie in its own row.
 - A field of vertical Metal3 trunks, one for each net, which every bus and capacitor line
   joins. The port labels are on these trunks (Metal3 text, 30/25).
 - The MIM block on the right: Co, then CL with the 2 pF CMFB capacitor beside it, then Cin,
@@ -137,6 +137,16 @@ bench, `signoff sim signoff/cowbiq.toml bb --corner C` with and without `--schem
 | Droop (dB) | -0.53 | -0.35 | -1.44 | -1.15 |
 | Peak (dB) | 0.36 | 0.38 | 0.44 | 0.45 |
 | Attenuation at 80 MHz (dB) | 22.6 | 21.8 | 26.4 | 25.6 |
+
+The extraction has a transistor for each finger, 184 in a channel where the schematic has
+22, so whole-macro transients run about three times longer: the receive bench took 41 CPU
+minutes at typical on the extracted channel against 14 on the schematic, on a loaded
+machine, and its time-out in `signoff/cowbiq.toml` is now 90 minutes. With the extracted
+channel the rows of bb, noise, pd, stab and startup are all met (one `signoff run
+signoff/cowbiq.toml -j 3`), and the receive run at typical meets every row, with wake_cm
+at 225 ns against 81 ns on the schematic. The output common mode moves by about 10 mV
+when the RT bypass opens, just the size of the band that wake_cm uses, so that figure
+jumps with small changes.
 
 The Results table above predates the drawn channel and was taken on the schematic.
 

@@ -57,9 +57,11 @@ FIELD_TO_CAPS = 6.0
 POWER = {"VDD", "VSS", "vsp"}
 P_HALF = {"INP", "GP", "XP", "OUTP"}
 N_HALF = {"INN", "GN", "XN", "OUTN"}
+LOGIC = {"PD", "PDB", "BYP", "bypb"}
 
-# Trunks from left to right. The two halves' nets are kept apart, with quiet nets between.
-TRUNKS = ["VSS", "VDD", "vsp", "PD", "PDB", "BYP", "bypb", "VPRE", "dio", "CMG", "GP", "CMS", "GN",
+# Trunks from left to right. The logic nets have supplies beside them, and the two halves'
+# nets are kept apart by quiet ones.
+TRUNKS = ["PD", "PDB", "BYP", "VSS", "bypb", "VDD", "vsp", "VPRE", "dio", "CMG", "GP", "CMS", "GN",
           "vtrim", "XP", "OUTP", "INP", "VCM", "INN", "OUTN", "XN"]
 PORTS = ["VDD", "VSS", "INP", "INN", "GP", "GN", "XP", "XN", "OUTP", "OUTN", "CMS", "CMG",
          "VCM", "VPRE", "PD", "PDB", "BYP"]
@@ -196,13 +198,17 @@ class Row:
 
 
 def bus_order(nets):
-    """The P half's buses, then the others, then the N half's, so that no bus of one half
-    runs beside one of the other; an empty track parts them where nothing else can."""
+    """The P half's buses, the quiet analog ones, the N half's, the supplies, then the logic,
+    so that no bus of one half runs beside one of the other and no logic bus beside an
+    analog one. An empty track parts them where nothing else can."""
     nets = list(dict.fromkeys(nets))
-    first = [net for net in nets if net in P_HALF]
-    middle = [net for net in nets if net not in P_HALF | N_HALF]
-    last = [net for net in nets if net in N_HALF]
-    return first + (middle or ([None] if first and last else [])) + last
+    groups = [[net for net in nets if net in group] for group in (P_HALF, N_HALF, POWER, LOGIC)]
+    first, last, supplies, logic = groups
+    middle = [net for net in nets if not any(net in group for group in groups)]
+    if first and last and not middle:
+        middle, supplies = (supplies[:1], supplies[1:]) if supplies else ([None], [])
+    analog = first + middle + last
+    return analog + supplies + ([None] if analog and logic and not supplies else []) + logic
 
 
 def inverter_gates(first, second, dummy):

@@ -95,15 +95,17 @@ Matching follows the usual rules.
   ABBA over BAAB. The P half's TopMetal2 line runs between the rows and the N half's lines
   along the outer edges, and each unit reaches its line over its own plate, so no line
   crosses a unit of the other half.
-- The buses of the P half, then the others, then the N half's are stacked in that order,
-  so no bus of one half runs beside one of the other. With the line scheme above, this
-  took the extracted coupling from XP to XN from 73 fF to 14 fF.
+- The buses of the P half, then the quiet analog ones, then the N half's are stacked in
+  that order, so no bus of one half runs beside one of the other. With the line scheme
+  above, this took the extracted coupling from XP to XN from 73 fF to 14 fF.
+- The logic nets (PD, PDB, BYP, bypb) run beside supplies only, in the rows and in the
+  trunk field, so their edges reach neither VPRE nor vtrim (see `doc/failures.md`).
 
 The drawn channel measures 266.9 x 210.8 um (56,267 um2), of which 23,179 um2 is MIM. The
 column and the trunk field leave room above them, which a later floorplan can use.
 
 The checks and the extracted figures below come from one `signoff run signoff/tia.toml`
-(SIGNOFF PASS, 32 s, 61 CPU seconds). Its bench `tia_ac` drives an I and a Q channel, both
+(SIGNOFF PASS, 31 s, 67 CPU seconds). Its bench `tia_ac` drives an I and a Q channel, both
 drawn, from the bias block and the mixer's on-state equivalent, with 500 fF on each
 output, and reports the worse of both channels and both sidebands. The Q channel is
 there because the charge term of the on-state equivalent ties each path to the one
@@ -113,19 +115,19 @@ before it.
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
 | LVS | 35 devices and 17 ports match |
-| Extracted wiring | 1083 fF (XP 153, XN 166, OUTP 43, OUTN 48 fF to all other nets) |
+| Extracted wiring | 1094 fF (XP 154, XN 172, OUTP 44, OUTN 48 fF to all other nets) |
 | Planted fault `tests/faults/rt_short.patch` | caught by lvs |
 
 | tia_ac figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| tia_droop, extracted (dB) | at least -3 | -0.52 | -1.42 | -0.06 |
+| tia_droop, extracted (dB) | at least -3 | -0.53 | -1.42 | -0.06 |
 | tia_droop, schematic (dB) | | -0.35 | -1.14 | -0.03 |
 | Peak, extracted (dB) | | 0.36 | 0.43 | 0.28 |
-| Attenuation at 80 MHz, extracted (dB) | | 22.5 | 26.3 | 18.7 |
+| Attenuation at 80 MHz, extracted (dB) | | 22.6 | 26.3 | 18.7 |
 
 The schematic figures are `signoff sim signoff/tia.toml tia_ac --corner C --schematic`.
 The extracted channel loses 0.2 dB of droop at tt and 0.3 dB at slow against the
-schematic. Its wiring adds about 160 fF to XP and XN (some 7 % of CL) and 45 fF to OUTP
+schematic. Its wiring adds about 160 fF to XP and XN (some 7 % of CL) and 46 fF to OUTP
 and OUTN (5 % of Co).
 
 `signoff/cowbiq.toml` gives `tia` its layout, so every cowbiq bench now runs the
@@ -135,18 +137,27 @@ bench, `signoff sim signoff/cowbiq.toml bb --corner C` with and without `--schem
 | bb figure | tt extracted | tt schematic | slow extracted | slow schematic |
 |---|---|---|---|---|
 | Droop (dB) | -0.53 | -0.35 | -1.44 | -1.15 |
-| Peak (dB) | 0.36 | 0.38 | 0.44 | 0.45 |
+| Peak (dB) | 0.37 | 0.38 | 0.44 | 0.45 |
 | Attenuation at 80 MHz (dB) | 22.6 | 21.8 | 26.4 | 25.6 |
 
+The other cowbiq benches were run the same way on the extracted channel at the corners
+that the limits lock, and every row of rx, noise, pd, stab and startup is met. The
+receive bench:
+
+| rx figure | tt extracted | tt schematic | slow extracted | fast extracted |
+|---|---|---|---|---|
+| Conversion transimpedance (dBohm) | 64.6 | 64.6 | 65.1 | 63.7 |
+| Image rejection (dB) | 86.3 | 86.8 | 79.9 | 92.8 |
+| Wake-up, output CM (ns) | 83 | 81 | 126 | 55 |
+| Wake-up, tone (ns) | 197 | 196 | 277 | 143 |
+| Active power (mW) | 3.25 | 3.25 | 2.34 | 4.47 |
+| CPU minutes | 41 | 14 | 40 | 39 |
+
 The extraction has a transistor for each finger, 184 in a channel where the schematic has
-22, so whole-macro transients run about three times longer: the receive bench took 41 CPU
-minutes at typical on the extracted channel against 14 on the schematic, on a loaded
-machine, and its time-out in `signoff/cowbiq.toml` is now 90 minutes. With the extracted
-channel the rows of bb, noise, pd, stab and startup are all met (one `signoff run
-signoff/cowbiq.toml -j 3`), and the receive run at typical meets every row, with wake_cm
-at 225 ns against 81 ns on the schematic. The output common mode moves by about 10 mV
-when the RT bypass opens, just the size of the band that wake_cm uses, so that figure
-jumps with small changes.
+22, so the receive run takes about three times as long (on a loaded machine), and its
+time-out in `signoff/cowbiq.toml` is now 90 minutes. The self-test bench finds no window
+edge at this revision on the schematic as well as on the extracted channel (its measures
+tlo_up to thi_dn fail); that predates the drawn channel.
 
 The Results table above predates the drawn channel and was taken on the schematic.
 

@@ -1,7 +1,7 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. Figures name the
-bench and corner that showed them; all are schematic runs.
+bench and corner that showed them; all are schematic runs unless they say otherwise.
 
 ## Bias start-up device never let go
 - Seen: at slow the beta multiplier's two branches differed by 38 % and gm of its reference device rose 22 % above typical instead of tracking RB (operating point of the bias with one TIA channel).
@@ -54,3 +54,8 @@ bench and corner that showed them; all are schematic runs.
 
 ## Test current mirrors
 - Plain 8u/8u NMOS mirrors moved 2 % per 100 mV of drain voltage, several percent of It over the drain range that the TIA inputs see. Every NMOS mirror on the reference is a self-cascode pair.
+
+## Common-mode kick when the RT bypass opens, drawn channel
+- Seen: on the extracted channel the output common mode fell 60 mV and rose 36 mV within 40 ns of the bypass opening, and wake_cm went from 81 to 225 ns (rx, typical, extracted).
+- Cause: the bypb trunk ran between the BYP and VPRE trunks, and bypb buses lay beside VPRE and vtrim buses, which gave 21 fF from bypb to VPRE and 11 fF to vtrim. The bypb edge moved the header gate and the trim gate together.
+- Fix: the logic nets are now placed beside supplies only, in the rows and in the trunk field. Both couplings fell below 1 fF, and wake_cm is 83 ns against 81 ns on the schematic.

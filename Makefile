@@ -2,11 +2,7 @@ CONFIG := signoff/cowbiq.toml
 SIM := signoff sim $(CONFIG)
 PYTHON_EXE ?= python3
 
-<<<<<<< HEAD
-.PHONY: rx test unit signoff sim-all rx-long selftest-sweep selftest-corners blocks crossed clean
-=======
-.PHONY: rx test unit signoff layout layout-png sim-all rx-long selftest-sweep selftest-corners clean
->>>>>>> layout
+.PHONY: rx test unit signoff layout layout-png sim-all rx-long selftest-sweep selftest-corners blocks crossed clean
 
 # MAIN JOB
 rx:

@@ -19,7 +19,7 @@ INV_L = 0.5
 INV_P_FINGER_W = 9.0         # xpp, xpn
 INV_N_FINGER_W = 1.4         # xnp, xnn
 BYPASS_FINGERS = 8           # xbyp, xbyn
-BYPASS_DUMMY_FINGERS = 4     # xdmp, xdmn
+BYPASS_DUMMY_FINGERS = 4     # xdmp, xdmn, xdxp, xdxn
 BYPASS_FINGER_W = 5.0
 CLAMP_W = 1.0                # xclmp, xclmn
 RT_W, RT_L = 1.0, 19.0
@@ -228,9 +228,11 @@ def inverter_strips(source, first, second):
 
 
 def bypass(row, inner, outer):
+    """The switch with its input-side dummy on one diffusion, the output-side dummy on its own."""
     gates = ["BYP"] * BYPASS_FINGERS + ["bypb"] * BYPASS_DUMMY_FINGERS
     strips = [inner if n % 2 == 0 else outer for n in range(BYPASS_FINGERS + 1)] + [inner] * BYPASS_DUMMY_FINGERS
     row.mos("nmos", MIN_L, BYPASS_FINGER_W, gates, strips)
+    row.mos("nmos", MIN_L, BYPASS_FINGER_W, ["bypb"] * BYPASS_DUMMY_FINGERS, [outer] * (BYPASS_DUMMY_FINGERS + 1))
 
 
 # DEVICE ROWS

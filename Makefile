@@ -2,7 +2,7 @@ CONFIG := signoff/cowbiq.toml
 SIM := signoff sim $(CONFIG)
 PYTHON_EXE ?= python3
 
-.PHONY: rx test unit signoff layout layout-png sim-all rx-long selftest-sweep selftest-corners blocks crossed clean
+.PHONY: rx test unit signoff layout extract layout-png sim-all rx-long selftest-sweep selftest-corners blocks crossed clean
 
 # MAIN JOB
 rx:
@@ -22,6 +22,13 @@ signoff:
 # The drawn TIA channel, build/gds/tia.gds, which both sign-off configurations read.
 layout:
 	$(PYTHON_EXE) layout/tia.py
+
+# The netlist that both configurations simulate: Magic's extraction through signoff, with
+# each transistor's fingers merged back into one device.
+extract: layout
+	signoff extract signoff/tia.toml tia -D merged= --out build/signoff/extract --to build/magic
+	mkdir -p build/extracted
+	python3 layout/merge_fingers.py build/magic/tia.spice build/extracted/tia_merged.spice
 
 # doc/tia_layout.png is committed: remake it after a change to the drawing.
 layout-png: layout

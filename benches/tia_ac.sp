@@ -7,7 +7,7 @@ vtm  tm   0 0
 
 * The bias block has no reference input: its beta multiplier sets its own current, and
 * the 10 uA IREF of the macro only feeds the injector, which is not in this deck.
-xbias vdd 0 pd tm vcm vpre vgb mixen ten pdb pdi byp bias
+xbias vdd 0 pd tm vcm vpre vgb mixen ten pdb pdi byp csi csq bias
 
 * Both channels are the drawn one. The charge term of the on-state equivalent ties each
 * path to the one before it, so the Q paths need their own channel as load.

@@ -65,7 +65,7 @@ crossed:
 	for bench in bb stab startup pd; do \
 	  signoff sim runs/crossed.toml $$bench --corner $(CROSSED) --out build/crossed/$$bench || exit 1; \
 	done
-	signoff sim runs/crossed.toml selftest --corner $(CROSSED) --samples 1 --out build/crossed/selftest
+	signoff sim runs/crossed.toml selftest --corner $(CROSSED) --samples 2 --out build/crossed/selftest
 
 clean:
 	rm -rf build

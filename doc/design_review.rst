@@ -2,10 +2,16 @@ Design review
 =============
 
 The plan was reviewed before design by readers who had no part in it, working concrete
-cases by hand. A second reading of the plan added four cases (R1 to R4). Every case below
-is a fault that the plan had; the fix column says what the design does about it now, and
-the last column names the run that covers it and what that run showed. Runs are
-schematic runs at the named corner; "signoff run" is the whole run in CI.
+cases by hand. A second reading of the plan added four cases (R1 to R4). A review of the
+first cut found six more (F1 to F6), and the change that answered them (the TIA at a
+higher loop gain with a third pole, and the RT bypass ended on the channels' own state)
+was read against the specification by a reviewer who had no part in it, who found five
+(C1 to C5). X1 records the runs at crossed corners. Every case below is a fault that the
+plan or the design had; the fix column says what the design does about it now, and the
+last column names the run that covers it and what that run showed. "signoff run" is
+the whole `signoff run signoff/cowbiq.toml` of the CI run on a clean clone, with the
+TIA channel extracted (Magic, fingers merged) and the other blocks as schematics;
+other runs name their command and say schematic or extracted.
 
 .. list-table::
    :header-rows: 1
@@ -21,13 +27,12 @@ schematic runs at the named corner; "signoff run" is the whole run in CI.
        loading. With g0 = 0.2 and the 8 kOhm on-state source, the first values gave
        Q = 0.60 and -3.8 dB at 18 MHz at slow.
      - critical
-     - The loaded transfer function sets Cin and CL; with the RF node's charge
-       sharing (R1) the values became Cin 12 pF and CL 1.8 pF of MIM. g0 came out at
-       0.4 to 0.5, above the plan's 0.3, because the NMOS intrinsic gain at L = 0.5 um
-       is only about 23; Cin/CL was moved to hold Q instead.
-     - bb at every corner prints g0, fn and Q beside its rows (signoff run): g0 0.37,
-       0.32 and 0.42, fn 24, 20 and 29 MHz at tt, slow and fast; droop -2.15 dB at
-       slow, attenuation 16.5 dB at fast.
+     - The loaded transfer function sets Cin and CL. g0 is G over the inverter's
+       intrinsic gain, 0.8 at G near 28 against the plan's 0.1 to 0.3; the search in F1
+       found that it costs under 0.1 dB of margin there, so the devices keep
+       L = 0.5 um for headroom and Cin/CL holds Q instead.
+     - bb at every corner prints g0, fn and Q beside its rows (signoff run): g0 0.82, 0.70 and 0.95
+       at tt, slow and fast; the rows are in F1.
    * - 2
      - The window edges are IREF times rppd, so against one typical datasheet figure
        both edges move +0.74 dB at slow and -0.82 dB at fast and leave their bands.
@@ -36,12 +41,11 @@ schematic runs at the named corner; "signoff run" is the whole run in CI.
        the corner's rppd), and the selftest bench refers each edge to it.
      - selftest prints the edges against the per-corner figure and against the single
        one. signoff run holds them at tt. After the TIA change and the fixes in
-       failures, make selftest-corners (20 samples at slow and at fast) gave means of
-       -2.04/+1.98 dB (slow) and -1.96/+2.02 dB (fast) per corner, against
-       -1.30/+2.72 dB and -2.78/+1.21 dB with the single reference. The 3-sigma bands
-       keep at least 0.32 dB from the band limits at slow and fast (-2.17 to -1.91 and
-       1.84 to 2.11 dB at slow, -2.10 to -1.82 and 1.89 to 2.16 dB at fast), against
-       0.10 dB at slow before.
+       failures, make selftest-corners (extracted channel, 20 samples at slow and at
+       fast) gave 3-sigma bands of -2.17 to -1.89 and 1.87 to 2.12 dB at slow and
+       -2.11 to -1.80 and 1.91 to 2.17 dB at fast, with -2.12 to -1.82 and 1.91 to
+       2.16 dB at tt (signoff run): at least 0.30 dB inside every band, against 0.10 dB
+       at slow before.
        The mirror copies that set an edge stay m= copies. The kit divides the
        threshold and mobility draw of a device by the square root of its m, so such a
        copy draws like the mean of separate instances. Only its 2 nm length and 4 nm
@@ -53,9 +57,9 @@ schematic runs at the named corner; "signoff run" is the whole run in CI.
      - major
      - It = 3 IREF = 30 uA, edge resistors scaled to suit, comparator offset under
        7 mV at 3 sigma.
-     - make selftest-sweep (fast, schematic): at 45 uA the rising output's PMOS keeps
-       34 mV of saturation margin and the output is 0.52 % below linear; the margin
-       reaches zero near 53 uA.
+     - make selftest-sweep (fast, schematic, G near 28): at 30 uA the rising output's
+       PMOS keeps 95 mV of saturation margin; at 45 uA it keeps 31 mV and the output is
+       0.42 % below linear; the margin reaches zero near 53 uA.
    * - 4
      - After QSEL switches, the mux, comparator and synchronisers delay the new result,
        so the Q sample could read the I result.
@@ -68,24 +72,24 @@ schematic runs at the named corner; "signoff run" is the whole run in CI.
        compensated at typical settles too slowly for 500 ns.
      - major
      - The header gate is preset from a replica in the bias block; the CMFB only
-       trims three of twenty header fingers, and its gate starts at the preset.
-     - stab (signoff run): CM loop margin 104, 111 and 103 degrees at tt, slow and
-       fast. make rx-long (rx at slow to 3 us): the settled common mode and tone
-       amplitude of the 0.9 us window lie 1.06 mV and 0.055 dB from their 3 us values.
+       trims seven of 48 header fingers, and its gate starts at the preset.
+     - stab (signoff run): CM loop margin 105.4, 111.9 and 104.4 degrees at tt, slow and fast. make
+       rx-long (rx at slow to 3 us, extracted): the settled common mode and tone
+       amplitude of the 0.65 us run lie 1.7 mV and 0.015 dB from their 3 us values.
    * - 6
      - The on-state equivalent returned its 8 kOhm Norton resistor to ground, drawing
        55 uA from each TIA input; a series 10 pF instead made a 1.9 MHz high-pass.
      - major
      - The Norton resistor returns through 10 nF.
-     - bb prints the input's offset from VCM at its operating point, 2.2, 0.2 and
-       4.2 mV at tt, slow and fast, and its peak and droop from 100 kHz (signoff run).
+     - bb prints the input's offset from VCM at its operating point, 2.2, 0.3 and 4.3 mV at
+       tt, slow and fast, and its peak and droop from 100 kHz (signoff run).
    * - 7
      - After a long power-down Cin recharges through RT (126 ns at slow), which the
        wake-up budget left out.
      - minor
-     - An NMOS switch across each RT for about 100 ns after the bias is up, with a
-       half-size dummy against its charge injection.
-     - rx at slow starts from the power-down operating point: wake_cm 158 ns (signoff
+     - An NMOS switch across each RT from power-down release until the channels have
+       charged (F3), with half-size dummies on both sides against its charge.
+     - rx at slow starts from the power-down operating point: wake_cm 124 ns (signoff
        run).
    * - 8
      - The CPU budget had no margin: rx near 9 CPU minutes a corner, run again by the
@@ -94,20 +98,18 @@ schematic runs at the named corner; "signoff run" is the whole run in CI.
      - The model's transistor reference will be a short settled run; faults will be
        aimed at AC benches; rx has a minutes limit. The first rx took 17 CPU minutes,
        see failures.
-     - rx prints its CPU time: 346, 319 and 313 s at tt, slow and fast (signoff run),
-       after the fixes in failures. rx-long at slow took 1210 s. Since the TIA was
-       re-sized rx takes 886, 858 and 848 s (signoff run), near three quarters of its
-       20 minute limit; the TIA change alone, with the old window and injector, gave
-       908 s at tt (signoff sim).
+     - rx prints its ngspice analysis time; see F6 for the figures of the CI run. The
+       first whole run of the re-sized TIA on the schematic took 886, 858 and 848 s at
+       0.9 us (signoff run before the drawn channel).
    * - 9
      - With the IREF source returned to VDD, power-down current is 10 uA plus leakage;
        with the pin opened, the source drives it to a junction clamp.
      - minor
      - IREF is sunk to VSS through a diode that is always on; the bench feeds it from
        its own supply.
-     - pd at fast (signoff run): 1.52 uA with the LO stopped, -2.43 uA with it running,
-       since the LO sources return charge into VDD through the driver inputs; the
-       figure is the larger. The IREF pin sits at 0.42 V.
+     - pd at fast (signoff run): 2.22 uA with the LO stopped, -1.73 uA with it
+       running, since the LO sources return charge into VDD through the driver inputs;
+       the figure is the larger. The IREF pin sits at 0.42 V.
    * - 10
      - A synchronous reset can't clear the sequencer while CLK is stopped, so TMODE
        could power up high.
@@ -149,3 +151,124 @@ schematic runs at the named corner; "signoff run" is the whole run in CI.
        are valid only while TEST is high.
      - Waits for the sequencer; its bench must run a pass then a fail without reset.
        Listed as pending.
+   * - F1
+     - The filter edges sit on their limits at the temperature ends that the locked
+       corners leave out: atten80 16.02 dB at fast and -40 C, droop -2.68 dB at slow
+       and 85 C, on the first cut's schematic.
+     - critical
+     - The loaded transfer function, with the RF node's term a = RT (1/8k + f_LO C_RF)
+       plus or minus j RT f_LO C_RF for each sideband and the RT C spread of about 20 %
+       between slow and fast, was searched for the best Cin and CL. Without a third pole
+       the worst margin over peak, droop and atten80 is about 0.15 dB at G = 12,
+       0.6 to 0.7 dB at G = 16 to 28 and 0.7 to 0.8 dB at G = 30 to 35 with Cin of
+       31 to 43 pF. An output pole (Ro and Co after CL, with the ADC load) adds 0.3 to
+       0.4 dB at G near 28 with Cin near 16 pF, because it steepens the transition from
+       18 to 80 MHz. The design takes G near 28 (inverter devices 2.4 times wider at the
+       same density), Ro 2.15 kOhm, Co 0.85 pF, and Cin and CL re-centred on bb at slow
+       and fast, each at -40 and 85 C, first on the schematic, then on the extracted
+       channel (Cin 12.5 pF, CL 2.14 pF).
+     - Project rows bb_peak_temp, bb_droop_temp and atten80_temp (signoff run): worst
+       peak 0.46 dB, droop -1.73 dB at slow and 85 C, atten80 17.26 dB at fast and -40 C,
+       so the margins are 1.04, 1.27 and 1.26 dB. make crossed (extracted, eleven
+       crossed corners): worst peak 0.53 dB, droop -1.73 dB, atten80 17.26 dB.
+   * - F2
+     - The TIA loop gain against the RF node's switched capacitance (about
+       1/(f_LO C_RF) = 1.7 kOhm at each input) was 6 dB at 10 kHz, which cost
+       conversion (zconv 61.9 dBohm at fast) and split Q between the sidebands (0.65
+       and 0.92 at slow, 85 C).
+     - major
+     - G near 28 for 0.7 mW more: 3.28 mW of active power at typical against 8 mW.
+       stab prints the loop gain at 10 kHz and a half's input impedance at 1 MHz.
+     - stab (signoff run): 11.38, 11.43 and 11.51 dB at 10 kHz and 307, 318 and 294 ohm at tt, slow and fast. rx
+       (signoff run): zconv 64.6, 65.2 and 63.7 dBohm at tt, slow and fast, at least 3.7 dB over its
+       limit. bb (schematic, tt): Q of 0.88 and 0.96 on the two sidebands.
+   * - F3
+     - The RT bypass ended on a fixed timer 75 to 90 ns after the channels had
+       settled, so the tone appeared late and wake_tone missed its 250 ns stretch at
+       slow (271 ns).
+     - minor
+     - A detector ends the bypass: two NMOS in series on the CM sense nodes of both
+       channels against one on VCM trip 20 to 25 mV below VCM (DC, tt, slow, fast and
+       their other temperature ends); an rppd and MIM delay of about 60 ns follows, for
+       the LNTA's coupling capacitor (failures); a latch holds the release until
+       power-down, and a watchdog of about 300 ns releases it should the detector never
+       trip.
+     - rx (signoff run): wake_cm 100, 124 and 72 ns and wake_tone 173, 235 and 131 ns at tt, slow and fast,
+       against 105/193, 158/271 and 149/139 ns with the timer.
+   * - F4
+     - The dead-part check was a grep of signoff's run logs in the test script.
+     - minor
+     - The project row selftest_dead holds selftest.pass_dead at 0 over 20 samples.
+     - signoff run: 0 in 20 of 20 samples at tt.
+   * - F5
+     - The block benches named the kit's install path in their .lib lines.
+     - minor
+     - They are benches of signoff/cowbiq.toml with no rows, fed by signoff.
+     - make blocks (tt, schematic): mixer_tb, injector_tb and window_tb run with no
+       failed check.
+   * - F6
+     - rx took 794 to 847 CPU s a corner on a clean clone, not the 313 to 346 s
+       recorded, and the extracted channel, with a transistor for each finger (184
+       against 22), took it to about 40 CPU minutes a corner.
+     - minor
+     - The simulated netlist is Magic's extraction with each transistor's fingers
+       merged into one device (layout/merge_fingers.py, make extract), which signoff
+       checks against the schematic and Magic's capacitance. The receive run ends at
+       0.65 us instead of 0.9 us, since wake-up now ends by 250 ns.
+     - CI run on a clean clone: rx 855, 840 and 834 s of ngspice analysis at tt, slow and
+       fast; the whole .ci/run took 15 min 54 s of wall time and 93 CPU minutes on this
+       8-core machine.
+   * - C1
+     - The higher G raised the test-mode transimpedance from 8.77 to 9.28 kOhm while
+       the window and the datasheet figure stayed at 8.77 kOhm, and the selftest bench
+       swept through Ro and found no edge, so edge_hi and edge_lo failed.
+     - critical
+     - The edge strings were lengthened for 9.28 kOhm and the selftest bench sweeps
+       its current at the TIA inputs, reading the window's own inputs (failures).
+     - make selftest-corners and signoff run (20 samples, extracted channel): 3-sigma
+       bands at least 0.30 dB inside both edge bands at tt, slow and fast;
+       selftest_pass 20 of 20 at each.
+   * - C2
+     - The first detector tripped 90 to 120 mV below VCM and its current-starved
+       delay spread from 16 to 53 ns, so at slow the bypass opened into the coupling
+       capacitor's charging tail and wake_cm rose to 193 ns.
+     - minor
+     - The detector was re-sized to trip 20 to 25 mV below VCM, the delay became an
+       rppd and MIM RC, and the old timer stays as a watchdog.
+     - As F3.
+   * - C3
+     - With the output pole inside the biquad's band, bb's fn and Q no longer describe
+       a biquad, and a model built from them alone misses by 0.46 dB at 10 MHz.
+     - minor
+     - The model must carry the output pole as well.
+     - Waits for the model; listed as pending (model_output_pole).
+   * - C4
+     - The ADC samples from a passive source of 2.15 kOhm and 0.85 pF, so a sampler
+       that starts each track phase from unrelated charge kicks OUT by up to 37 % and
+       needs 17 to 20 ns to settle to 0.1 %.
+     - minor
+     - No change: the specification loads each output with a fixed 500 fF. The
+       output source is stated in the README's Interface section, for the ADC's
+       designers; a lower Ro with a larger Co at the same pole is the remedy if they
+       need it.
+     - README, Interface.
+   * - C5
+     - Documents and comments described the old design (8.77 kOhm, the bypass timer,
+       twenty header fingers, the old results).
+     - minor
+     - Updated with the new runs.
+     - This table and the README.
+   * - X1
+     - The locked corners pair slow with -40 C and fast with 85 C and leave out the
+       crossings that the specification's ranges allow.
+     - minor
+     - runs/crossed.toml adds slow at 85 C and at 1.32 V, fast at -40 C and at 1.08 V
+       (hot and cold), slow transistors with bcs passives and fast transistors with
+       wcs passives (hot and cold), and tt at -40 and 85 C; make crossed runs each
+       block's shortest bench there. Nothing failed.
+     - make crossed (extracted channel): bb worst peak 0.53 dB (ss with bcs passives,
+       -40 C), droop -1.73 dB (slow at 85 C), atten80 17.26 dB (fast at -40 C); tia_pm
+       at least 70.9 and cmfb_pm at least 104.5 degrees; startup at most 24 ns;
+       power-down current at most 2.22 uA (ff with wcs passives, 85 C); selftest two
+       samples a corner, both passing, dead part failing, edges from -2.13 to -1.89 dB
+       and 1.83 to 2.12 dB.

@@ -4,66 +4,92 @@ cowbiq is a receive baseband macro for the IHP SG13G2 process. A single-ended 4-
 25 % passive NMOS mixer commutates the RF current of an LNTA into four inverter TIA
 halves. Each half has an rppd feedback resistor RT, a MIM capacitor Cin at its input and
 CL at its output and no feedback capacitor, so each channel is a second-order current-mode
-low-pass filter with complex poles. A constant-gm bias holds gm RT over corners, a
-replica presets the TIA headers and a resistive-sense CMFB trims them, and a self-test
-checks the transimpedance with mirrored test currents and a window comparator, with no RF
-source. Supply is 1.08 to 1.32 V, -40 to 85 C, sg13_lv devices only.
+low-pass filter with complex poles. An output pole (Ro and Co, with the ADC load) follows
+CL and steepens the filter between 18 and 80 MHz. A constant-gm bias holds G = gm RT near
+28 over corners, a replica presets the TIA headers and a resistive-sense CMFB trims them,
+and a self-test checks the transimpedance with mirrored test currents and a window
+comparator, with no RF source. Supply is 1.08 to 1.32 V, -40 to 85 C, sg13_lv devices only.
 
 ```
  LO0 LO90 LO180 LO270 (2.0 GHz, 25 %)        PD   TMODE
    |    |    |    |                           |     |
   lodrv x4 (NAND with MIXEN, inverter) --Cc-- bias: beta multiplier, VCM, VGB, header preset
-                          |                   replica, RT bypass timer, control logic
+                          |                   replica, RT bypass release, control logic
  RF --(LNTA Norton)------ mixer: LO0->I+  LO90->Q+  LO180->I-  LO270->Q-
                           |
         +-----------------+------------------+
-      tia I (P, N halves, CMFB)           tia Q (P, N halves, CMFB)
+      tia I (P, N halves, CMFB, Ro Co)    tia Q (P, N halves, CMFB, Ro Co)
         | OUTIP OUTIN                        | OUTQP OUTQN
   injector (+-It = 3 IREF into all four inputs)
-  window (rppd taps on each output, mux, two comparators) -> CMPHI CMPLO
+  window (rppd taps on each TIA output ahead of Ro, mux, two comparators) -> CMPHI CMPLO
 ```
 
 For an RF tone above the LO, Q leads I by 90 degrees.
 
+## Wake-up
+
+On power-down release the bias starts in about 20 ns and the header preset settles in
+about 50 ns. Meanwhile an NMOS switch across each RT makes every half a diode-connected
+inverter, so Cin and CL charge to the operating point within tens of nanoseconds. A
+detector on the CM sense nodes of both channels trips when the lower one is 20 to 25 mV
+below VCM, and the bypass opens about 60 ns later. That wait lets the LNTA's coupling
+capacitor at RF, which also charges to VCM after a power-down, draw its current from the
+inverters instead of through RT. A latch holds the release until the next power-down, and
+a watchdog of about 300 ns opens the bypass should the detector never trip.
+
 ## Results
 
-All figures below are runs on the schematic (no layout yet) at the corners that the
-limits lock: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, rppd and MIM at wcs) and fast
-(ff, 1.32 V, 85 C, at bcs). They come from one `signoff run signoff/cowbiq.toml` after
-the TIA was re-sized, except the self-test and dead-part figures at slow and fast, which
-come from `make selftest-corners`. Noise figures are estimates from .noise. Self-test
-edges are mean plus and minus 3 sigma of 20 mismatch samples, each referred to the
-datasheet transimpedance of its corner, and the mismatch rows give the worst of 20
-samples at tt.
+The figures below come from one CI run of the test command on a clean clone
+(`signoff run signoff/cowbiq.toml`, 2026-12-20) with the TIA channel drawn and extracted
+(Magic, each transistor's fingers merged) and the other blocks as schematics, at the
+corners that the limits lock: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, rppd and MIM at
+wcs) and fast (ff, 1.32 V, 85 C, at bcs). Noise figures are estimates from .noise.
+Self-test edges are mean plus and minus 3 sigma of 20 mismatch samples at tt, each
+referred to the datasheet transimpedance of its corner; the slow and fast columns of the
+self-test come from `make selftest-corners` on the same design and extraction. Margin is
+the worst distance to the limit, with the stretch goal's in parentheses.
 
-| Figure | Limit | tt | slow | fast |
+| Figure | Limit | tt | slow | fast | Margin |
+|---|---|---|---|---|---|
+| Image rejection, tone 10 MHz above the LO (dB) | at least 30 | 81.1 | 84.3 | 85.7 | 51.1 |
+| Conversion transimpedance, worse of I and Q (dBohm) | at least 60 | 64.6 | 65.2 | 63.7 | 3.7 |
+| Baseband peak, 100 kHz to 18 MHz re 1 MHz (dB) | at most 1.5 | 0.39 | 0.46 | 0.32 | 1.04 |
+| Baseband droop, 100 kHz to 18 MHz re 1 MHz (dB) | at least -3 | -0.33 | -1.12 | -0.04 | 1.88 |
+| Attenuation at 80 MHz re 1 MHz (dB) | at least 16 | 21.8 | 25.6 | 18.0 | 1.95 |
+| Input noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 10 | 2.9 (27 C), 3.2 (85 C) | | | 6.8 |
+| Wake-up, output CM within 10 mV (ns) | at most 500 (stretch 250) | 100 | 124 | 72 | 376 (126) |
+| Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 173 | 235 | 131 | 265 (15) |
+| Active power (mW) | at most 8 at tt | 3.28 | | | 4.72 |
+| Power-down current (uA) | at most 10 at fast | | | 2.22 | 7.78 |
+| TIA loop phase margin (deg) | at least 45 | 75.9 | 75.5 | 75.9 | 30.5 |
+| CM loop phase margin (deg) | at least 45 | 105.4 | 111.9 | 104.4 | 59.4 |
+| Bias start-up (ns) | at most 500 | 21.0 | 26.8 | 12.9 | 473 |
+| Self-test upper edge, 3 sigma (dB) | 1.5 to 2.5 | 1.91 to 2.16 | 1.87 to 2.12 | 1.91 to 2.17 | 0.33 |
+| Self-test lower edge, 3 sigma (dB) | -2.5 to -1.5 | -2.12 to -1.82 | -2.17 to -1.89 | -2.11 to -1.80 | 0.30 |
+| Self-test passes a good part | every sample | 20 of 20 | 20 of 20 | 20 of 20 | |
+
+The project's own rows, from the same run:
+
+| Figure | Limit | Where | Worst | Margin |
 |---|---|---|---|---|
-| Image rejection, tone 10 MHz above the LO (dB) | at least 30 | 85.6 | 80.8 | 100.4 |
-| Conversion transimpedance, worse of I and Q (dBohm) | at least 60 | 64.6 | 65.2 | 63.7 |
-| Baseband peak, 100 kHz to 18 MHz re 1 MHz (dB) | at most 1.5 | 0.38 | 0.46 | 0.30 |
-| Baseband droop, 100 kHz to 18 MHz re 1 MHz (dB) | at least -3 | -0.34 | -1.16 | -0.03 |
-| Attenuation at 80 MHz re 1 MHz (dB) | at least 16 | 21.9 | 25.7 | 18.0 |
-| Input noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 10 | 2.9 (27 C), 3.2 (85 C) | | |
-| Wake-up, output CM within 10 mV (ns) | at most 500 (stretch 250) | 81 | 124 | 54 |
-| Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 196 | 276 | 142 |
-| Active power (mW) | at most 8 at tt | 3.25 | | |
-| Power-down current (uA) | at most 10 at fast | | | 2.20 |
-| TIA loop phase margin (deg) | at least 45 | 76.3 | 75.6 | 76.5 |
-| CM loop phase margin (deg) | at least 45 | 107.1 | 112.8 | 106.6 |
-| Bias start-up (ns) | at most 500 | 20.2 | 26.4 | 12.9 |
-| Self-test upper edge (dB) | 1.5 to 2.5 | 1.89 to 2.15 | 1.84 to 2.11 | 1.89 to 2.16 |
-| Self-test lower edge (dB) | -2.5 to -1.5 | -2.11 to -1.84 | -2.17 to -1.91 | -2.10 to -1.82 |
-| Self-test passes a good part | every sample | 20 of 20 | 20 of 20 | 20 of 20 |
-| Self-test fails a part in power-down | every sample | 20 of 20 | 20 of 20 | 20 of 20 |
-| Image rejection over mismatch, on-state equivalent at 10 MHz, worse sideband (dB) | at least 30 | 43.6 | | |
-| Differential output offset in receive mode, worse of I and Q (mV) | at most 6 | 4.79 | | |
+| Baseband peak at both temperature ends (dB) | at most 1.5 | slow and fast, -40 and 85 C | 0.46 (slow, -40 C) | 1.04 |
+| Baseband droop at both temperature ends (dB) | at least -3 | slow and fast, -40 and 85 C | -1.73 (slow, 85 C) | 1.27 |
+| Attenuation at 80 MHz at both temperature ends (dB) | at least 16 | slow and fast, -40 and 85 C | 17.26 (fast, -40 C) | 1.26 |
+| Image rejection over mismatch, on-state equivalent at 10 MHz, worse sideband (dB) | at least 30 | 20 samples at tt | 45.2 | 15.2 |
+| Receive-mode differential output offset, worse of I and Q (mV) | at most 10 | 20 samples at tt | 6.55 | 3.45 |
+| Test-mode offset at the window inputs, worse of I and Q (mV) | at most 6 | 20 samples at tt | 2.15 | 3.85 |
+| Self-test fails a part held in power-down | every sample | 20 samples at tt | 20 of 20 | |
 
-The slow wake-up of the tone (276 ns) misses the 250 ns stretch goal, which gates
-nothing. The rows of the real-number model and of the sequencer are not built yet and
-stand on `signoff/pending`. The receive run took 886, 858 and 848 CPU seconds at tt,
-slow and fast in that run.
+Beside its rows stab prints the TIA loop gain at 10 kHz (11.4 to 11.5 dB at tt, slow and fast)
+and a half's input impedance at 1 MHz (294 to 318 ohm), against the RF node's 1.72 kOhm. The
+rows of the real-number model and of the sequencer are not built yet and stand on
+`signoff/pending`. The receive run took 855, 840 and 834 s of ngspice analysis at tt, slow and
+fast in that run, and the whole `.ci/run` 15 min 54 s of wall time and 93 CPU minutes on an
+8-core machine; on two cores the same CPU time would take about 46 minutes. The planted
+circuit fault (RB at half its length) is caught by atten80, and the planted layout fault
+(one RT three squares short) by LVS.
 
-The datasheet transimpedance in test mode (OUTxN - OUTxP over the test current) is
+The datasheet transimpedance in test mode (the N output less the P output over the test current) is
 9.28 kOhm at typical; at another corner it is that figure scaled by the corner's rppd
 sheet resistance, which the selftest bench reads from a reference resistor.
 
@@ -106,65 +132,38 @@ Matching follows the usual rules.
 - The logic nets (PD, PDB, BYP, bypb) run beside supplies only, in the rows and in the
   trunk field, so their edges reach neither VPRE nor vtrim (see `doc/failures.md`).
 
-The drawn channel measures 266.9 x 210.8 um (56,267 um2), of which 23,179 um2 is MIM. The
+The drawn channel measures 266.9 x 210.8 um (56,267 um2), of which 21,958 um2 is MIM. The
 column and the trunk field leave room above them, which a later floorplan can use.
 
-The checks and the extracted figures below come from one `signoff run signoff/tia.toml`
-(SIGNOFF PASS, 31 s, 67 CPU seconds). Its bench `tia_ac` drives an I and a Q channel, both
-drawn, from the bias block and the mixer's on-state equivalent, with 500 fF on each
-output, and reports the worse of both channels and both sidebands. The Q channel is
-there because the charge term of the on-state equivalent ties each path to the one
-before it.
+The simulated netlist is Magic's extraction through `signoff extract` with each
+transistor's fingers merged back into one multi-finger device (`layout/merge_fingers.py`,
+`make extract`); signoff checks it against the schematic and against Magic's capacitance.
+With a transistor for each finger (192 against 26) the receive run took about three times
+as long.
+
+The checks and the extracted figures below come from the `signoff run signoff/tia.toml`
+of the same CI run (SIGNOFF PASS). Its bench `tia_ac` drives an I and a Q channel, both drawn,
+from the bias block and the mixer's on-state equivalent, with 500 fF on each output, and
+reports the worse of both channels and both sidebands. The Q channel is there because the
+charge term of the on-state equivalent ties each path to the one before it.
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
-| LVS | 35 devices and 17 ports match |
-| Extracted wiring | 1094 fF (XP 154, XN 172, OUTP 44, OUTN 48 fF to all other nets) |
+| LVS | match |
+| Extracted wiring | 1099 fF |
+| Area (signoff) | 55,200 um2 |
 | Planted fault `tests/faults/rt_short.patch` | caught by lvs |
 
 | tia_ac figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| tia_droop, extracted (dB) | at least -3 | -0.53 | -1.42 | -0.06 |
-| tia_droop, schematic (dB) | | -0.35 | -1.14 | -0.03 |
-| Peak, extracted (dB) | | 0.36 | 0.43 | 0.28 |
-| Attenuation at 80 MHz, extracted (dB) | | 22.6 | 26.3 | 18.7 |
+| tia_droop, extracted (dB) | at least -3 | -0.32 | -1.10 | -0.04 |
+| Peak, extracted (dB) | | 0.38 | 0.45 | 0.31 |
+| Attenuation at 80 MHz, extracted (dB) | | 21.7 | 25.4 | 17.8 |
 
-The schematic figures are `signoff sim signoff/tia.toml tia_ac --corner C --schematic`.
-The extracted channel loses 0.2 dB of droop at tt and 0.3 dB at slow against the
-schematic. Its wiring adds about 160 fF to XP and XN (some 7 % of CL) and 46 fF to OUTP
-and OUTN (5 % of Co).
-
-`signoff/cowbiq.toml` gives `tia` its layout, so every cowbiq bench now runs the
-extracted channel, and the estimated wire loads on XIP to XQN are gone. The baseband
-bench, `signoff sim signoff/cowbiq.toml bb --corner C` with and without `--schematic`:
-
-| bb figure | tt extracted | tt schematic | slow extracted | slow schematic |
-|---|---|---|---|---|
-| Droop (dB) | -0.53 | -0.35 | -1.44 | -1.15 |
-| Peak (dB) | 0.37 | 0.38 | 0.44 | 0.45 |
-| Attenuation at 80 MHz (dB) | 22.6 | 21.8 | 26.4 | 25.6 |
-
-The other cowbiq benches were run the same way on the extracted channel at the corners
-that the limits lock, and every row of rx, noise, pd, stab and startup is met. The
-receive bench:
-
-| rx figure | tt extracted | tt schematic | slow extracted | fast extracted |
-|---|---|---|---|---|
-| Conversion transimpedance (dBohm) | 64.6 | 64.6 | 65.1 | 63.7 |
-| Image rejection (dB) | 86.3 | 86.8 | 79.9 | 92.8 |
-| Wake-up, output CM (ns) | 83 | 81 | 126 | 55 |
-| Wake-up, tone (ns) | 197 | 196 | 277 | 143 |
-| Active power (mW) | 3.25 | 3.25 | 2.34 | 4.47 |
-| CPU minutes | 41 | 14 | 40 | 39 |
-
-The extraction has a transistor for each finger, 184 in a channel where the schematic has
-22, so the receive run takes about three times as long (on a loaded machine), and its
-time-out in `signoff/cowbiq.toml` is now 90 minutes. The self-test bench finds no window
-edge at this revision on the schematic as well as on the extracted channel (its measures
-tlo_up to thi_dn fail); that predates the drawn channel.
-
-The Results table above predates the drawn channel and was taken on the schematic.
+On the same corners the extracted channel adds about 0.2 dB of droop at slow against the
+schematic (`signoff sim signoff/tia.toml tia_ac --corner slow` with and without
+`--schematic`), and Cin and CL were re-centred for it.
 
 ## Running it
 
@@ -179,8 +178,9 @@ built yet.
 | Command | What it does |
 |---|---|
 | `make rx` | the main job: the whole-circuit receive bench at typical, printing its figures |
-| `make test` | the tests, as CI runs them: unit tests of the measurement script, `make layout`, then `signoff run signoff/tia.toml` and `signoff run signoff/cowbiq.toml` |
+| `make test` | the tests, as CI runs them: unit tests of the measurement scripts, `make extract`, then `signoff run signoff/tia.toml` and `signoff run signoff/cowbiq.toml` |
 | `make layout` | draws the TIA channel into `build/gds/tia.gds` (`make layout-png` also redraws `doc/tia_layout.png`) |
+| `make extract` | extracts the drawn channel and merges its fingers into `build/extracted/tia_merged.spice` |
 
 Also needed: ngspice 45 with the OSDI models of the IHP kit at `$PDK_ROOT/ihp-sg13g2`,
 Python 3 with NumPy, the klayout Python module (`make layout` runs `$PYTHON_EXE`, or
@@ -189,9 +189,11 @@ python3 where that is unset) and make. `bash .ci/run` installs what is missing a
 
 Longer runs that CI does not make are make targets: `make rx-long` (the receive bench
 at slow to 3 us), `make selftest-sweep` (the self-test at fast with It from 30 to
-45 uA), `make selftest-corners` (the self-test with mismatch at slow and fast) and
-`make blocks` (the block benches in `benches/blocks` at typical). Their results are kept
-in `doc/design_review.rst`.
+45 uA), `make selftest-corners` (the self-test with mismatch at slow and fast),
+`make blocks` (the block benches in `benches/blocks` at typical) and `make crossed` (each
+block's shortest bench at the corners of `runs/crossed.toml`, the crossings of process,
+passives, supply and temperature that the locked corners leave out). Their results are
+kept in `doc/design_review.rst`.
 
 ## Interface
 
@@ -203,15 +205,25 @@ in `doc/design_review.rst`.
 | IREF | input | 10 uA sunk to VSS by the macro, in power-down too |
 | PD | input | power-down, high is off |
 | TMODE, INJEN, INJNEG, QSEL | input | test mode, injector on, negative test current, Q channel to the window |
-| OUTIP, OUTIN, OUTQP, OUTQN | output | baseband outputs at VCM, each for a 500 fF ADC load |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | baseband outputs at VCM, each for a 500 fF ADC load, from Ro (2.15 kOhm) with Co (0.85 pF) |
 | CMPHI, CMPLO | output | window comparators |
+
+Each output is a passive source, Ro with Co behind the TIA, so a sampler that starts its
+track phase from unrelated charge kicks the output by up to 37 % of the step, which
+decays with 2.5 to 3.4 ns (fast to slow); settling to 0.1 % takes 17 to 20 ns of track.
+
+Wake-up assumes an LNTA whose coupling capacitor at RF charges through its output
+resistance in about 20 ns (10 pF and 2 kOhm on the testbenches). A longer time constant
+leaves that current flowing when the RT bypass opens, and each output common mode then
+rises by a quarter of it times RT until it has decayed.
 
 The self-test interface follows these rules.
 - CMPLO is high when the differential output exceeds the lower edge and CMPHI when it
   exceeds the upper edge, so inside the window is CMPLO = 1 and CMPHI = 0. Both are held
   low while the window is off (TMODE low or PD high), so a dead part reads as a failure.
-- The window compares OUTxN - OUTxP when INJNEG is low and OUTxP - OUTxN when it is high,
-  so a working part gives a positive difference with either sign of test current.
+- The window reads each channel's TIA outputs ahead of Ro, N minus P when INJNEG is low
+  and P minus N when it is high, so a working part gives a positive difference with
+  either sign of test current. At DC no current crosses Ro, so the outputs read the same.
 - The sequencer, not built yet, must wait four test-clock cycles after every change of
   QSEL or INJNEG before it samples. TEST low aborts any run, leaves test mode and clears
   TDONE and TPASS; results are valid only while TEST is high.

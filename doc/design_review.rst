@@ -208,8 +208,9 @@ other runs name their command and say schematic or extracted.
        failed check.
    * - F6
      - rx took 794 to 847 CPU s a corner on a clean clone, not the 313 to 346 s
-       recorded, and the extracted channel, with a transistor for each finger (184
-       against 22), took it to about 40 CPU minutes a corner.
+       recorded, and the extracted channel, with a transistor for each finger (192
+       fingers against 26 devices), took it to about 40 CPU minutes a corner
+       (signoff sim on a loaded machine).
      - minor
      - The simulated netlist is Magic's extraction with each transistor's fingers
        merged into one device (layout/merge_fingers.py, make extract), which signoff

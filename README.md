@@ -28,8 +28,8 @@ For an RF tone above the LO, Q leads I by 90 degrees.
 
 ## Wake-up
 
-On power-down release the bias starts in about 20 ns and the header preset settles in
-about 50 ns. Meanwhile an NMOS switch across each RT makes every half a diode-connected
+On power-down release the bias starts in about 20 ns (startup, signoff run) and the
+header preset settles in about 50 ns (a receive run at tt with the bias nodes saved). Meanwhile an NMOS switch across each RT makes every half a diode-connected
 inverter, so Cin and CL charge to the operating point within tens of nanoseconds. A
 detector on the CM sense nodes of both channels trips when the lower one is 20 to 25 mV
 below VCM, and the bypass opens about 60 ns later. That wait lets the LNTA's coupling
@@ -128,7 +128,8 @@ Matching follows the usual rules.
   crosses a unit of the other half.
 - The buses of the P half, then the quiet analog ones, then the N half's are stacked in
   that order, so no bus of one half runs beside one of the other. With the line scheme
-  above, this took the extracted coupling from XP to XN from 73 fF to 14 fF.
+  above, this took the extracted coupling from XP to XN from 73 fF to 14 fF (`signoff extract` of the
+  drawing before and after).
 - The logic nets (PD, PDB, BYP, bypb) run beside supplies only, in the rows and in the
   trunk field, so their edges reach neither VPRE nor vtrim (see `doc/failures.md`).
 
@@ -139,7 +140,8 @@ The simulated netlist is Magic's extraction through `signoff extract` with each
 transistor's fingers merged back into one multi-finger device (`layout/merge_fingers.py`,
 `make extract`); signoff checks it against the schematic and against Magic's capacitance.
 With a transistor for each finger (192 against 26) the receive run took about three times
-as long.
+as long (`signoff sim signoff/cowbiq.toml rx --corner tt`: 41 against 14 CPU minutes on a
+loaded machine, before the merge).
 
 The checks and the extracted figures below come from the `signoff run signoff/tia.toml`
 of the same CI run (SIGNOFF PASS). Its bench `tia_ac` drives an I and a Q channel, both drawn,
@@ -161,8 +163,8 @@ charge term of the on-state equivalent ties each path to the one before it.
 | Peak, extracted (dB) | | 0.38 | 0.45 | 0.31 |
 | Attenuation at 80 MHz, extracted (dB) | | 21.7 | 25.4 | 17.8 |
 
-On the same corners the extracted channel adds about 0.2 dB of droop at slow against the
-schematic (`signoff sim signoff/tia.toml tia_ac --corner slow` with and without
+The extracted channel adds 0.16 dB of droop at slow against the schematic (-1.10 against
+-0.94 dB, `signoff sim signoff/tia.toml tia_ac --corner slow` with and without
 `--schematic`), and Cin and CL were re-centred for it.
 
 ## Running it

@@ -84,10 +84,10 @@ xd5  VGB mixb VSS VSS sg13_lv_nmos w=1u l=0.13u
 * draws its current from the diode-connected inverters instead of through RT, where it
 * would lift the output CM. Once released, the latch holds until power-down, so the charge
 * that the bypass switches return can't bring the bypass back.
-xq1  rdya CSI  rdys VSS sg13_lv_nmos w=4.5u l=2u
-xq2  rdys CSQ  VSS  VSS sg13_lv_nmos w=4.5u l=2u
+xq1  rdya CSI  rdys VSS sg13_lv_nmos w=4.5u l=2u         ; 4u trips 8 mV below VCM, 5u 35 mV
+xq2  rdys CSQ  VSS  VSS sg13_lv_nmos w=4.5u l=2u         ; 9 um2 each, offset a few mV
 xq3  rdy  VCM  VSS  VSS sg13_lv_nmos w=2u l=2u           ; the VCM density sets the current
-xq4  rdya rdya VDD  VDD sg13_lv_pmos w=8u l=2u
+xq4  rdya rdya VDD  VDD sg13_lv_pmos w=8u l=2u           ; 16 um2 mirror, under 1 mV of offset
 xq5  rdy  rdya VDD  VDD sg13_lv_pmos w=8u l=2u
 xq6  rdy  dlb  VDD  VDD sg13_lv_pmos w=0.5u l=2u         ; latch, weaker than the reset
 xd6  rdy  PDI  VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; not ready in power-down
@@ -97,7 +97,7 @@ xd10 rdya PDB  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u      ; defines the mirror in
 xpt  nt1 vbp VDD VDD sg13_lv_pmos w=1u l=1u              ; a quarter unit of current
 xpts dly PDI nt1 VDD sg13_lv_pmos w=1u l=0.13u
 xct  dly VSS cap_cmim w=25u l=25u                        ; 0.94p
-xd11 dly PDI VSS VSS sg13_lv_nmos w=1u l=0.13u
+xd11 dly PDI VSS VSS sg13_lv_nmos w=1u l=0.13u           ; watchdog restarts in power-down
 
 * release delay, NOR of ready and watchdog into an rppd and MIM delay, which holds within
 * about 20 % over the corners where a current-starved stage spread 2.4 to 1

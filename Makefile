@@ -2,7 +2,7 @@ CONFIG := signoff/cowbiq.toml
 SIM := signoff sim $(CONFIG)
 PYTHON_EXE ?= python3
 
-.PHONY: rx test unit signoff layout extract layout-png sim-all rx-long selftest-sweep selftest-corners blocks crossed clean
+.PHONY: rx test unit signoff layout extract layout-png sim-all rx-long selftest-sweep selftest-corners blocks crossed model-params model-sweep plots clean
 
 # MAIN JOB
 rx:
@@ -66,6 +66,24 @@ crossed:
 	  signoff sim runs/crossed.toml $$bench --corner $(CROSSED) --out build/crossed/$$bench || exit 1; \
 	done
 	signoff sim runs/crossed.toml selftest --corner $(CROSSED) --samples 2 --out build/crossed/selftest
+
+# MODEL
+# The model bench at the three corners; its parameter files are committed in model/params
+# for the sequencer bench, which runs without a simulator.
+model-params:
+	$(SIM) model --corner tt,slow,fast -j 3 --out build/model
+	for corner in tt slow fast; do \
+	  cp build/model/spec/model/$$corner/cowbiq_params.txt model/params/$$corner.txt || exit 1; \
+	done
+
+# The model from 1 to 100 MHz on both sidebands against the on-state AC (after model-params).
+model-sweep:
+	python3 benches/model/sweep.py build/model/spec/model doc/model_sweep.png
+
+# DATASHEET
+# Plots from the run folders that make test leaves (matplotlib).
+plots:
+	python3 doc/plots.py build/signoff/cowbiq/spec doc
 
 clean:
 	rm -rf build

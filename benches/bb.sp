@@ -36,6 +36,8 @@ vref rref 0 0.1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let vcm_ref = v(xdut.vcm)
 let in_err_mv = 1000*(v(inip)-v(xdut.vcm))
@@ -50,6 +52,14 @@ foreach side 1 -1
   alterparam sb=$side
   reset
   ac dec 40 100k 100Meg
+  * responses for the datasheet plots
+  let hi = v(outip)-v(outin)
+  let hq = v(outqp)-v(outqn)
+  if $side = 1
+    wrdata bb_usb.dat mag(hi) mag(hq)
+  else
+    wrdata bb_lsb.dat mag(hi) mag(hq)
+  end
   foreach ch 1 2
     if $ch = 1
       let h = v(outip)-v(outin)

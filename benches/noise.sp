@@ -29,6 +29,9 @@ set num_threads=1
 op
 noise v(outip,outin) itest dec 10 100k 20Meg
 setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum onoise_spectrum
 * point 10 of the sweep is 1 MHz
 let f1 = frequency[10]
 let in_pa = inoise_spectrum[10]*1e12

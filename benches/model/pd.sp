@@ -1,0 +1,49 @@
+cowbiq model parameters: supply current in power-down
+.include spice/cowbiq_core.spice
+
+vdd  vdd  0 {vdd}
+vpd  pd   0 {vdd}
+vtm  tm   0 0
+vinj inj  0 0
+vneg neg  0 0
+vqs  qsel 0 0
+viref irefsup 0 1.2
+iiref irefsup iref 10u
+riref irefsup iref 10meg
+
+* LO running, or held low with lorun=0
+.param lorun=1
+vlo0   lo0s   0 pulse(0 {vdd*lorun} 0      25p 25p 100p 500p)
+vlo90  lo90s  0 pulse(0 {vdd*lorun} 125p   25p 25p 100p 500p)
+vlo180 lo180s 0 pulse(0 {vdd*lorun} 250p   25p 25p 100p 500p)
+vlo270 lo270s 0 pulse(0 {vdd*lorun} 375p   25p 25p 100p 500p)
+rlo0   lo0s   lo0   100
+rlo90  lo90s  lo90  100
+rlo180 lo180s lo180 100
+rlo270 lo270s lo270 100
+rlna lnta 0 2k
+clna lnta 0 0.2p
+ccpl lnta rf 10p
+
+xdut vdd 0 rf lo0 lo90 lo180 lo270 iref pd tm inj neg qsel outip outin outqp outqn
++ cmphi cmplo cowbiq_core
+cadc1 outip 0 0.5p
+cadc2 outin 0 0.5p
+cadc3 outqp 0 0.5p
+cadc4 outqn 0 0.5p
+
+.option method=gear
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+save vdd#branch
+tran 0.1n 20n
+wrdata pd_lo_run.dat i(vdd)
+alterparam lorun=0
+reset
+tran 0.1n 20n
+wrdata pd_lo_low.dat i(vdd)
+.endc
+.end

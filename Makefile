@@ -2,7 +2,7 @@ CONFIG := signoff/cowbiq.toml
 SIM := signoff sim $(CONFIG)
 PYTHON_EXE ?= python3
 
-.PHONY: rx test unit signoff layout extract layout-png sim-all rx-long selftest-sweep selftest-corners blocks crossed clean
+.PHONY: rx test unit signoff layout extract layout-png seq-flow sim-all rx-long selftest-sweep selftest-corners blocks crossed clean
 
 # MAIN JOB
 rx:
@@ -33,6 +33,11 @@ extract: layout
 # doc/tia_layout.png is committed: remake it after a change to the drawing.
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# SEQUENCER
+# The test-mode sequencer through the kit's OpenROAD flow, in build/flow.
+seq-flow:
+	bash flow/seq.sh
 
 # LONGER RUNS
 # Each bench at each corner, one at a time, as a designer would while working.

@@ -82,8 +82,8 @@ The project's own rows, from the same run:
 
 Beside its rows stab prints the TIA loop gain at 10 kHz (11.4 to 11.5 dB at tt, slow and fast)
 and a half's input impedance at 1 MHz (294 to 318 ohm), against the RF node's 1.72 kOhm. The
-rows of the real-number model and of the sequencer are not built yet and stand on
-`signoff/pending`. The receive run took 855, 840 and 834 s of ngspice analysis at tt, slow and
+rows of the real-number model and of the sequencer's bench are not built yet and stand on
+`signoff/pending`. The sequencer's flow rows are given under Test-mode sequencer. The receive run took 855, 840 and 834 s of ngspice analysis at tt, slow and
 fast in that run, and the whole `.ci/run` 15 min 54 s of wall time and 93 CPU minutes on an
 8-core machine; on two cores the same CPU time would take about 46 minutes. The planted
 circuit fault (RB at half its length) is caught by atten80, and the planted layout fault
@@ -183,10 +183,12 @@ built yet.
 | `make test` | the tests, as CI runs them: unit tests of the measurement scripts, `make extract`, then `signoff run signoff/tia.toml` and `signoff run signoff/cowbiq.toml` |
 | `make layout` | draws the TIA channel into `build/gds/tia.gds` (`make layout-png` also redraws `doc/tia_layout.png`) |
 | `make extract` | extracts the drawn channel and merges its fingers into `build/extracted/tia_merged.spice` |
+| `make seq-flow` | runs the sequencer through the kit's OpenROAD flow in `build/flow` and prints its three figures |
 
 Also needed: ngspice 45 with the OSDI models of the IHP kit at `$PDK_ROOT/ihp-sg13g2`,
 Python 3 with NumPy, the klayout Python module (`make layout` runs `$PYTHON_EXE`, or
-python3 where that is unset) and make. `bash .ci/run` installs what is missing and runs
+python3 where that is unset) and make. The sequencer's flow needs Yosys, OpenROAD and
+OpenROAD-flow-scripts at `$FLOW_HOME`. `bash .ci/run` installs what is missing and runs
 `make test`.
 
 Longer runs that CI does not make are make targets: `make rx-long` (the receive bench
@@ -226,12 +228,85 @@ The self-test interface follows these rules.
 - The window reads each channel's TIA outputs ahead of Ro, N minus P when INJNEG is low
   and P minus N when it is high, so a working part gives a positive difference with
   either sign of test current. At DC no current crosses Ro, so the outputs read the same.
-- The sequencer, not built yet, must wait four test-clock cycles after every change of
-  QSEL or INJNEG before it samples. TEST low aborts any run, leaves test mode and clears
-  TDONE and TPASS; results are valid only while TEST is high.
+- The sequencer (`rtl/cowbiq_seq.sv`) waits at least four test-clock cycles after every
+  change of QSEL or INJNEG before it samples. TEST low aborts any run, leaves test mode
+  and clears TDONE and TPASS, so results are valid only while TEST is high.
 - The real-number model, not built yet, maps the complex envelope of the RF current about
   the LO to I = K Re(envelope) and Q = -K Im(envelope), so that Q leads I for a tone
   above the LO as on silicon.
+
+## Test-mode sequencer
+
+`rtl/cowbiq_seq.sv` runs the self-test from the 20 MHz test clock. TEST, CMPHI and CMPLO
+each pass a two-flop synchroniser. When the synchronised TEST goes high, the sequencer
+raises TMODE and INJEN with positive current on the I channel and takes four samples, I
+and Q with +It and then I and Q with -It. A sample reads inside when CMPLO = 1 and
+CMPHI = 0. TDONE rises with the fourth sample, and TPASS with it only if all four read
+inside. INJEN falls on the same edge, and QSEL and INJNEG return low. TMODE, TDONE and
+TPASS then hold until TEST falls. TEST low at any time returns the sequencer to idle and
+clears every output, so each rise of TEST starts a fresh run.
+
+| Port | Direction | Description |
+|---|---|---|
+| CLK | input | 20 MHz test clock |
+| RSTN | input | reset, low clears every register |
+| TEST | input | self-test request, asynchronous |
+| CMPHI, CMPLO | input | window comparators from the macro, asynchronous |
+| TMODE, INJEN, INJNEG, QSEL | output | to the macro's pins of the same names |
+| TDONE | output | the four samples are taken |
+| TPASS | output | all four samples read inside, valid with TDONE |
+
+Each sample is captured on a fixed rising edge of CLK. S0 is the edge at which TMODE and
+INJEN rise, the third edge after TEST rises (one more if the first synchroniser stage
+resolves late).
+
+| Sample | Current | Captured on edge | Counted from |
+|---|---|---|---|
+| I | +It | S0 + 16 | 16 edges after INJEN rises |
+| Q | +It | S0 + 20 | 4 edges after QSEL rises |
+| I | -It | S0 + 36 | 16 edges after INJNEG rises and QSEL falls |
+| Q | -It | S0 + 40 | 4 edges after QSEL rises, TDONE and TPASS rise here |
+
+Two cycles of every wait are spent in the comparator synchronisers. The window output must
+therefore settle within 100 ns of a QSEL change, less clock-to-output and setup, where the
+selftest bench samples 200 ns after each change. In a quick Icarus run, a Q channel that
+reads outside from 99.9 ns after QSEL rises failed the test and one that reads outside
+from 100.1 ns passed it.
+
+RSTN clears every register asynchronously, so every output is low while RSTN is low, with
+CLK stopped too. Its release passes a two-flop synchroniser, so the other registers are
+released on the second rising edge after RSTN rises.
+
+### Flow
+
+`flow/seq.sh` runs the sequencer through the kit's stock OpenROAD flow
+(OpenROAD-flow-scripts, platform ihp-sg13g2) with `flow/config.mk` and
+`flow/constraint.sdc`. It then loads `6_final.odb` and `6_final.spef` in OpenROAD once for
+each corner, with that corner's Liberty and the committed SDC, and prints the figures below.
+Its work folder is its argument, else `$SIGNOFF_DIR/flow` under signoff, else `build/flow`.
+The bench `seq_flow` of `signoff/cowbiq.toml` runs it.
+
+- The clock is 50 ns. Every input and output has 10 ns of delay against it, and the
+  asynchronous inputs are given one too although only synchronisers see them.
+- The SDC derates every delay by 5 % early and late. The flow repairs at slow and fast
+  (CORNERS) with a hold margin of 0.1 ns.
+- The core is sized for 30 % utilisation (4,801 um2 of core in 11,214 um2 of die).
+- The plain platform tracks stay. With the pitches of 0.48 by 0.42 um on Metal1 to Metal5
+  and a layer adjustment of 0.3, detailed routing took 523 s against 84 s on one thread.
+  The clock tree meets the fanout limit of 8 without CTS_CLUSTER_SIZE (largest clock
+  fanout 6).
+
+| Figure | Limit | Result |
+|---|---|---|
+| Detailed-route violations | 0 | 0 |
+| Worst setup slack, slow and fast (ns) | at least 0 | 39.14 (slow, flop to output port) |
+| Worst hold slack, slow and fast (ns) | at least 0 | 0.115 (fast, between synchroniser stages) |
+| Cells | | 92, of which 21 flip-flops (1,684 um2) |
+
+These come from `bash flow/seq.sh` on a fresh clone with an empty HOME (149 s of wall
+time on eight threads) and again from `signoff sim signoff/cowbiq.toml seq_flow`, which
+runs the flow on one thread (221 s). Both gave the same figures. `make lvs` of the flow
+fails as installed and is not run.
 
 ## Documents
 

@@ -29,6 +29,7 @@ signoff_run() {
 }
 
 step "measurement unit tests" python3 -m unittest discover -s tests -v
+step "model known answers in Icarus" bash tests/test_model.sh
 step "draw and extract the TIA channel" make extract
 step "signoff run tia" signoff_run tia
 step "signoff run cowbiq" signoff_run cowbiq

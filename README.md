@@ -22,6 +22,12 @@ comparator, with no RF source. Supply is 1.08 to 1.32 V, -40 to 85 C, sg13_lv de
         | OUTIP OUTIN                        | OUTQP OUTQN
   injector (+-It = 3 IREF into all four inputs)
   window (rppd taps on each TIA output ahead of Ro, mux, two comparators) -> CMPHI CMPLO
+                                                                              |
+  cowbiq_seq (rtl/cowbiq_seq.sv; CLK, RSTN, TEST) -> TMODE INJEN INJNEG QSEL, TDONE TPASS
+    routed by flow/seq.sh through OpenROAD-flow-scripts on ihp-sg13g2
+
+  model/cowbiq.sv: real-number model of the core, parameters from the model bench at each
+    corner (model/params), for chip simulation and for the sequencer's testbench
 ```
 
 For an RF tone above the LO, Q leads I by 90 degrees.
@@ -180,16 +186,21 @@ built yet.
 | Command | What it does |
 |---|---|
 | `make rx` | the main job: the whole-circuit receive bench at typical, printing its figures |
-| `make test` | the tests, as CI runs them: unit tests of the measurement scripts, `make extract`, then `signoff run signoff/tia.toml` and `signoff run signoff/cowbiq.toml` |
+| `make test` | the tests, as CI runs them: unit tests of the measurement scripts, the model's known answers in Icarus, `make extract`, then `signoff run signoff/tia.toml` and `signoff run signoff/cowbiq.toml` |
 | `make layout` | draws the TIA channel into `build/gds/tia.gds` (`make layout-png` also redraws `doc/tia_layout.png`) |
 | `make extract` | extracts the drawn channel and merges its fingers into `build/extracted/tia_merged.spice` |
 | `make seq-flow` | runs the sequencer through the kit's OpenROAD flow in `build/flow` and prints its three figures |
+| `make model-params` | runs the model bench at tt, slow and fast and copies its parameter files to `model/params` |
+| `make model-sweep` | after `make model-params`, the model from 1 to 100 MHz on both sidebands against the on-state AC response, into `doc/model_sweep.png` |
+| `make plots` | after `make test`, the datasheet's plots from CI's run folders |
 
 Also needed: ngspice 45 with the OSDI models of the IHP kit at `$PDK_ROOT/ihp-sg13g2`,
 Python 3 with NumPy, the klayout Python module (`make layout` runs `$PYTHON_EXE`, or
-python3 where that is unset) and make. The sequencer's flow needs Yosys, OpenROAD and
-OpenROAD-flow-scripts at `$FLOW_HOME`. `bash .ci/run` installs what is missing and runs
-`make test`.
+python3 where that is unset) and make. The model and the sequencer's testbench need Icarus
+Verilog (13 was used, with `-g2012`), which also runs the sequencer inside ngspice through
+d_cosim. The sequencer's flow needs Yosys, OpenROAD and OpenROAD-flow-scripts at
+`$FLOW_HOME`. The plots need matplotlib. `bash .ci/run` installs what is missing and runs
+`make test`, except OpenROAD-flow-scripts, which it only looks for.
 
 Longer runs that CI does not make are make targets: `make rx-long` (the receive bench
 at slow to 3 us), `make selftest-sweep` (the self-test at fast with It from 30 to
@@ -231,9 +242,9 @@ The self-test interface follows these rules.
 - The sequencer (`rtl/cowbiq_seq.sv`) waits at least four test-clock cycles after every
   change of QSEL or INJNEG before it samples. TEST low aborts any run, leaves test mode
   and clears TDONE and TPASS, so results are valid only while TEST is high.
-- The real-number model, not built yet, maps the complex envelope of the RF current about
-  the LO to I = K Re(envelope) and Q = -K Im(envelope), so that Q leads I for a tone
-  above the LO as on silicon.
+- The real-number model (`model/cowbiq.sv`) maps the complex envelope of the RF current
+  about the LO to I = Re(y) and Q = -Im(y), where y is the envelope through the conversion
+  factor and the complex filter, so that Q leads I for a tone above the LO as on silicon.
 
 ## Test-mode sequencer
 
@@ -310,6 +321,7 @@ fails as installed and is not run.
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with its plots in `doc/*.png` (`make plots`, `make model-sweep`).
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/failures.md`: design failures met so far, with cause and fix.
 - `doc/tia_layout.png`: the drawn TIA channel, made by `make layout-png`.

@@ -65,8 +65,12 @@ other runs name their command and say schematic or extracted.
        so the Q sample could read the I result.
      - major
      - Four cycles after every QSEL or INJNEG change before a sample.
-     - Waits for the sequencer; the selftest bench already samples 200 ns after each
-       change. Listed as pending.
+     - seq_tb (signoff run, model parameters of tt, slow and fast): a part with only Q
+       outside fails, and the reverse, also with the model's comparator delay raised to
+       90 ns, where a sequencer that samples earlier than four cycles reads the I result;
+       each of the four samples alone outside fails. The planted fault
+       tests/faults/seq_early_q.patch (Q sampled one cycle after QSEL) fails six cases
+       at each corner and is caught by seq_bench.
    * - 5
      - With the header in triode at slow, the CM loop gain falls about 20 dB and a loop
        compensated at typical settles too slowly for 500 ns.
@@ -115,7 +119,10 @@ other runs name their command and say schematic or extracted.
        could power up high.
      - minor
      - RSTN clears every register asynchronously, released through a synchroniser.
-     - Waits for the sequencer; listed as pending.
+     - seq_tb (signoff run): with CLK held low from time 0, RSTN low gives no unknown
+       output (unknown_outputs 0, row seq_reset); mid-run with CLK stopped, RSTN low
+       clears every output and every register, read hierarchically, and a new run
+       after release passes.
    * - R1
      - The on-state equivalent left out the charge that the RF node capacitance carries
        from one phase to the next, f C (Vk - Vprevious) at each input, about
@@ -133,7 +140,10 @@ other runs name their command and say schematic or extracted.
        only magnitudes.
      - major
      - The model's outputs are defined as I = K Re(envelope), Q = -K Im(envelope).
-     - Waits for the model; its bench must fail unless Q leads I. Listed as pending.
+     - model (signoff run): sideband_ok is 1 at tt, slow and fast only if the model and
+       the transistor reference both give Q leading I by 45 to 135 degrees above the LO
+       and lagging below (row model_sideband). The model gave +90/-90 and the
+       transistors +89.8 to +90.0/-90.1 to -90.3 degrees (make model-params).
    * - R3
      - With "both low means inside", an unpowered or dead window reads as inside and a
        dead part passes.
@@ -149,8 +159,10 @@ other runs name their command and say schematic or extracted.
      - minor
      - TEST low aborts any run, leaves test mode and clears TDONE and TPASS; results
        are valid only while TEST is high.
-     - Waits for the sequencer; its bench must run a pass then a fail without reset.
-       Listed as pending.
+     - seq_tb (signoff run): TEST falling mid-run clears TMODE, INJEN, TDONE and TPASS
+       within four edges and no TDONE follows; a pass, then TEST low, the part made bad
+       and TEST high again gives TPASS 0, and TPASS is never high with that run's
+       TDONE.
    * - F1
      - The filter edges sit on their limits at the temperature ends that the locked
        corners leave out: atten80 16.02 dB at fast and -40 C, droop -2.68 dB at slow
@@ -241,8 +253,13 @@ other runs name their command and say schematic or extracted.
      - With the output pole inside the biquad's band, bb's fn and Q no longer describe
        a biquad, and a model built from them alone misses by 0.46 dB at 10 MHz.
      - minor
-     - The model must carry the output pole as well.
-     - Waits for the model; listed as pending (model_output_pole).
+     - The model carries a third pole. The model bench fits the complex two-pole filter
+       and a third pole to the on-state AC of both sidebands at once; the third pole
+       lands at 71 to 98 MHz (slow to fast), above Ro with Co and the ADC load alone,
+       because Ro also loads the TIA output.
+     - model (make model-params): the fit is within 0.02 dB of the AC response from 1 to
+       30 MHz at each corner, and make model-sweep puts the model within 0.013 dB of it to
+       30 MHz and 0.14 dB to 100 MHz; model_zt 0.05, 0.14 and 0.25 dB at tt, slow and fast.
    * - C4
      - The ADC samples from a passive source of 2.15 kOhm and 0.85 pF, so a sampler
        that starts each track phase from unrelated charge kicks OUT by up to 37 % and

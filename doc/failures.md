@@ -94,3 +94,13 @@ bench and corner that showed them; all are schematic runs unless they say otherw
 - Seen: on the extracted channel the output common mode fell 60 mV and rose 36 mV within 40 ns of the bypass opening, and wake_cm went from 81 to 225 ns (rx, typical, extracted).
 - Cause: the bypb trunk ran between the BYP and VPRE trunks, and bypb buses lay beside VPRE and vtrim buses, which gave 21 fF from bypb to VPRE and 11 fF to vtrim. The bypb edge moved the header gate and the trim gate together.
 - Fix: the logic nets are now placed beside supplies only, in the rows and in the trunk field. Both couplings fell below 1 fF, and wake_cm is 83 ns against 81 ns on the schematic.
+
+## Model conversion factor counted the LNTA twice
+- Seen: the model read 0.48 to 0.49 dB below the transistor reference on both sidebands at tt (model bench, first run).
+- Cause: the mixer run that gives the conversion factor was fed from the LNTA Norton source with its 2 kOhm and 0.2 pF, which took 7.5 % of the RF current at 2 GHz. The on-state equivalent that gives the filter already carries that network, as the 8 kOhm source of each path and in the RF node's charge term.
+- Fix: the mixer run is fed from an ideal RF current through the 10 pF coupling capacitor. The model then reads within 0.05 dB at tt, 0.14 at slow and 0.25 at fast (make model-params).
+
+## Model filter fitted to the TIA output alone
+- Seen: a complex two-pole filter fitted to the response ahead of Ro, with Ro and Co as a separate real pole, missed the output response by up to 0.47 dB between 1 and 30 MHz at tt. The first fit, in unscaled rad/s, gave no usable poles at all.
+- Cause: Ro and Co also load the TIA output, so that node has a pole and a zero of its own and is no two-pole response. The unscaled least-squares system spanned 17 decades.
+- Fix: one fit of a complex three-pole response to the output itself, in frequency scaled to 20 MHz. The third pole stands for the output network in the model, and the fit is within 0.02 dB from 1 to 30 MHz at each corner.

@@ -1,23 +1,44 @@
-cowbiq self-test in test mode: mixer open, LO stopped, test currents from the injector
+cowbiq self-test run by its sequencer: mixer open, LO stopped, test currents from the injector
 .include spice/cowbiq_core.spice
 
 vdd  vdd  0 {vdd}
-* pddead=1 holds the macro in power-down, where the test must fail
-.param pddead=0
-vpd  pd   0 {vdd*pddead}
-vtm  tms  0 {vdd}
-rtm  tms  tm 100
 
-* SEQUENCE
-* +It from 100 ns, I sampled at 900 ns, Q at 1.1 us; -It from 1.1 us, I sampled at
-* 1.9 us, Q at 2.1 us. Then +It again and a differential current added at the
-* inputs sweeps the window up and down to find its edges.
-vinj  injs  0 pwl(0 0 100n 0 101n {vdd})
-vneg  negs  0 pwl(0 0 1.1u 0 1.101u {vdd} 2.1u {vdd} 2.101u 0)
-vqs   qsels 0 pwl(0 0 900n 0 901n {vdd} 1.1u {vdd} 1.101u 0 1.9u 0 1.901u {vdd} 2.1u {vdd} 2.101u 0)
-rinj  injs  inj  100
-rneg  negs  neg  100
-rqs   qsels qsel 100
+* SCHEDULE
+* d_cosim does not survive reset, so the live run, the edge sweep and the dead run share
+* one transient. The sequencer drives the controls up to 2.25 us and again from 8.8 us,
+* when PD rises and TEST falls and rises to start a second run. In between, the bench
+* holds the part in test mode with +It on the I channel and sweeps the window.
+* CLK edges cross half supply at 25.5 ns + k 50 ns, which puts INJEN up at 225.5 ns and
+* TDONE at 2225.5 ns, and in the dead run INJEN at 9125.5 ns and TDONE at 11125.5 ns.
+* CLK stops during the sweep, because each of its edges is a breakpoint and running it
+* throughout added 11 % more time steps. The second source restarts it in phase.
+vclk1 clk  clk2 pulse(0 {vdd} 25n 1n 1n 24n 50n 46)
+vclk2 clk2 0    pulse(0 {vdd} 8825n 1n 1n 24n 50n)
+vrstn rstn 0 pwl(0 0 10n 0 11n {vdd})
+vtest test 0 pwl(0 0 100n 0 101n {vdd} 8.8u {vdd} 8.801u 0 9u 0 9.001u {vdd})
+vpd   pd   0 pwl(0 0 8.8u 0 8.801u {vdd})
+vsel  sel  0 pwl(0 0 2.25u 0 2.251u 1 8.8u 1 8.801u 0)
+
+* SEQUENCER
+* d_cosim maps the first node of each vector to the top bit of the wrapper's port.
+* seq.vvp is compiled into the run folder by the control block before the transient.
+abits [clk rstn test cmphi cmplo] [dclk drstn dtest dcmphi dcmplo] tobits
+aseq  [dclk drstn dtest dcmphi dcmplo] [dtmode dinjen dinjneg dqsel dtdone dtpass] seq
+aout  [dtmode dinjen dinjneg dqsel dtdone dtpass] [tmseq injseq negseq qselseq tdone tpass] tovolts
+.model tobits  adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model seq     d_cosim simulation="ivlng" sim_args=["seq.vvp"]
+.model tovolts dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+
+* CONTROL MUX
+* sel = 1 hands the controls to the bench for the edge sweep: test mode, +It, I channel
+btm  tms   0 v = v(tmseq) + v(sel)*(v(vdd)-v(tmseq))
+binj injs  0 v = v(injseq) + v(sel)*(v(vdd)-v(injseq))
+bneg negs  0 v = v(negseq)*(1-v(sel))
+bqs  qsels 0 v = v(qselseq)*(1-v(sel))
+rtm  tms   tm   100
+rinj injs  inj  100
+rneg negs  neg  100
+rqs  qsels qsel 100
 
 * Extra differential input current, rising from -isw to +isw over 3 us, then back, so d
 * sweeps from half to one and a half times It Zt. It goes into the TIA inputs, where d
@@ -51,28 +72,38 @@ vref rref 0 0.1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+
+* A failed compile must stop the run here, because d_cosim hangs on a missing vvp.
+shell iverilog -g2012 -o seq.vvp $ROOT/rtl/cowbiq_seq.sv $ROOT/benches/selftest_seq.sv
+if $shellstatus ne 0
+  echo "Error: iverilog could not build seq.vvp, status $shellstatus"
+  quit 1
+end
+
 save vdd outip outin outqp outqn cmphi cmplo xdut.inip xdut.inin xdut.xip xdut.xin vref#branch
-tran 1n 9u
+save tmseq injseq negseq qselseq tdone tpass
+tran 1n 11.2u
 
 * FUNCTION
+* Samples fall on the clock edges where QSEL rises, INJNEG rises, QSEL rises again and
+* TDONE rises. The synchronisers read CMPHI and CMPLO two edges (100 ns) before each.
+* A sequencer that never raises TDONE reads as a fail.
 let half = v(vdd)[0]/2
 set halfv = $&half
-meas tran lo_ip find v(cmplo) at=0.9u
-meas tran hi_ip find v(cmphi) at=0.9u
-meas tran lo_qp find v(cmplo) at=1.1u
-meas tran hi_qp find v(cmphi) at=1.1u
-meas tran lo_in find v(cmplo) at=1.9u
-meas tran hi_in find v(cmphi) at=1.9u
-meas tran lo_qn find v(cmplo) at=2.1u
-meas tran hi_qn find v(cmphi) at=2.1u
-let inside = (lo_ip gt half) * (hi_ip lt half) * (lo_qp gt half) * (hi_qp lt half)
-let inside = inside * (lo_in gt half) * (hi_in lt half) * (lo_qn gt half) * (hi_qn lt half)
+meas tran t_ip when v(qselseq)=$halfv rise=1 to=2.25u
+meas tran t_qp when v(negseq)=$halfv rise=1 to=2.25u
+meas tran t_in when v(qselseq)=$halfv rise=2 to=2.25u
+meas tran t_qn when v(tdone)=$halfv rise=1 to=2.25u
+meas tran tdone_good find v(tdone) at=2.25u
+meas tran tpass_good find v(tpass) at=2.25u
+let inside = (tdone_good gt half) * (tpass_good gt half)
 echo "pass = $&inside"
 
 * TEST CURRENT AND TRANSIMPEDANCE
 * zttyp is the datasheet transimpedance at typical, the differential DC figure in test
 * mode. Each corner's figure is zttyp scaled by the rppd drift of that corner. All of It
-* crosses RT at DC, because the open mixer leaves the input no other path.
+* crosses RT at DC, because the open mixer leaves the input no other path. The figures
+* are read at the I+ sample.
 let zttyp = 9280
 let rcorner = 0.1/abs(i(vref)[0])
 let scale = rcorner/4941
@@ -80,9 +111,9 @@ let rt = rcorner*1.002
 let d = v(outin)-v(outip)
 let drp = v(xdut.inip)-v(outip)
 let drn = v(outin)-v(xdut.inin)
-meas tran dp find d at=0.9u
-meas tran vp find drp at=0.9u
-meas tran vn find drn at=0.9u
+meas tran dp find d at=t_ip
+meas tran vp find drp at=t_ip
+meas tran vn find drn at=t_ip
 let it = (vp+vn)/(2*rt)
 let it_ua = it*1e6
 let zt = dp/it
@@ -119,21 +150,11 @@ echo "edge_lo_db = $&elo"
 echo "edge_hi_db = $&ehi"
 
 * DEAD PART
-* The same sequence in power-down: the window is off and must read outside.
-alterparam pddead=1
-reset
-tran 1n 2.2u
-let half = v(vdd)[0]/2
-meas tran dlo_ip find v(cmplo) at=0.9u
-meas tran dhi_ip find v(cmphi) at=0.9u
-meas tran dlo_qp find v(cmplo) at=1.1u
-meas tran dhi_qp find v(cmphi) at=1.1u
-meas tran dlo_in find v(cmplo) at=1.9u
-meas tran dhi_in find v(cmphi) at=1.9u
-meas tran dlo_qn find v(cmplo) at=2.1u
-meas tran dhi_qn find v(cmphi) at=2.1u
-let dead = (dlo_ip gt half) * (dhi_ip lt half) * (dlo_qp gt half) * (dhi_qp lt half)
-let dead = dead * (dlo_in gt half) * (dhi_in lt half) * (dlo_qn gt half) * (dhi_qn lt half)
+* The second run of the sequencer, with the macro in power-down and the window off. It
+* must end with TDONE, or the run has no pass_dead.
+meas tran t_done_dead when v(tdone)=$halfv rise=1 from=8.8u
+meas tran tpass_dead find v(tpass) at=11.15u
+let dead = (t_done_dead gt 8.8e-6) * (tpass_dead gt half)
 echo "pass_dead = $&dead"
 .endc
 .end

@@ -93,6 +93,13 @@ The datasheet transimpedance in test mode (the N output less the P output over t
 9.28 kOhm at typical; at another corner it is that figure scaled by the corner's rppd
 sheet resistance, which the selftest bench reads from a reference resistor.
 
+The selftest bench runs the sequencer (`rtl/cowbiq_seq.sv`) in Icarus Verilog through
+ngspice's d_cosim, and its pass figure is the sequencer's TPASS. The deck compiles the
+sequencer into its own run folder before the transient, so a fresh clone needs no build
+step, and a failed compile stops the run with an error. d_cosim does not survive a reset,
+so one transient holds the sequencer's run on the live part, the edge sweep with the
+controls from the bench, and a second run of the sequencer with PD high.
+
 ## Layout of the TIA channel
 
 The TIA channel (`tia`, both halves with their CMFB) is the one drawn block. `layout/tia.py`
@@ -185,7 +192,7 @@ built yet.
 | `make extract` | extracts the drawn channel and merges its fingers into `build/extracted/tia_merged.spice` |
 
 Also needed: ngspice 45 with the OSDI models of the IHP kit at `$PDK_ROOT/ihp-sg13g2`,
-Python 3 with NumPy, the klayout Python module (`make layout` runs `$PYTHON_EXE`, or
+Icarus Verilog 13 built with libvvp (ngspice's d_cosim loads it), Python 3 with NumPy, the klayout Python module (`make layout` runs `$PYTHON_EXE`, or
 python3 where that is unset) and make. `bash .ci/run` installs what is missing and runs
 `make test`.
 
@@ -226,8 +233,9 @@ The self-test interface follows these rules.
 - The window reads each channel's TIA outputs ahead of Ro, N minus P when INJNEG is low
   and P minus N when it is high, so a working part gives a positive difference with
   either sign of test current. At DC no current crosses Ro, so the outputs read the same.
-- The sequencer, not built yet, must wait four test-clock cycles after every change of
-  QSEL or INJNEG before it samples. TEST low aborts any run, leaves test mode and clears
+- The sequencer waits four test-clock cycles after every change of QSEL and sixteen after
+  every change of test current before it samples, and two cycles of each wait go to its
+  synchronisers. TEST low aborts any run, leaves test mode and clears
   TDONE and TPASS; results are valid only while TEST is high.
 - The real-number model, not built yet, maps the complex envelope of the RF current about
   the LO to I = K Re(envelope) and Q = -K Im(envelope), so that Q leads I for a tone

@@ -8,8 +8,9 @@ vdd  vdd  0 {vdd}
 * one transient. The sequencer drives the controls up to 2.25 us and again from 8.8 us,
 * when PD rises and TEST falls and rises to start a second run. In between, the bench
 * holds the part in test mode with +It on the I channel and sweeps the window.
-* CLK edges cross half supply at 25.5 ns + k 50 ns, which puts INJEN up at 225.5 ns and
-* TDONE at 2225.5 ns, and in the dead run INJEN at 9125.5 ns and TDONE at 11125.5 ns.
+* CLK edges cross half supply at 25.5 ns + k 50 ns. INJEN rises on the edge at 225.5 ns
+* and TDONE on the edge at 2225.5 ns, and in the dead run on those at 9125.5 ns and
+* 11125.5 ns. The bridges and d_cosim add about 2.7 ns to each.
 * CLK stops during the sweep, because each of its edges is a breakpoint and running it
 * throughout added 11 % more time steps. The second source restarts it in phase.
 vclk1 clk  clk2 pulse(0 {vdd} 25n 1n 1n 24n 50n 46)
@@ -103,7 +104,9 @@ echo "pass = $&inside"
 * zttyp is the datasheet transimpedance at typical, the differential DC figure in test
 * mode. Each corner's figure is zttyp scaled by the rppd drift of that corner. All of It
 * crosses RT at DC, because the open mixer leaves the input no other path. The figures
-* are read at the I+ sample.
+* are read at the I+ sample. The sequencer raises TMODE and INJEN on the same edge, so It
+* is still up to 0.4 % high there, and the edges read up to 0.03 dB lower than when test
+* mode is held from the operating point.
 let zttyp = 9280
 let rcorner = 0.1/abs(i(vref)[0])
 let scale = rcorner/4941

@@ -65,8 +65,10 @@ other runs name their command and say schematic or extracted.
        so the Q sample could read the I result.
      - major
      - Four cycles after every QSEL or INJNEG change before a sample.
-     - Waits for the sequencer; the selftest bench already samples 200 ns after each
-       change. Listed as pending.
+     - selftest runs the sequencer through d_cosim, whose synchronisers read the window
+       100 ns after each QSEL change, and a good part passes at tt, slow and fast
+       (signoff sim). At tt CMPHI and CMPLO did not move around any QSEL or INJNEG
+       change. A bench that fails a part with one channel outside is still pending.
    * - 5
      - With the header in triode at slow, the CM loop gain falls about 20 dB and a loop
        compensated at typical settles too slowly for 500 ns.
@@ -140,17 +142,20 @@ other runs name their command and say schematic or extracted.
      - major
      - Each comparator output is high when the signal exceeds its edge, so inside is
        CMPLO = 1 and CMPHI = 0, and both are held low when the window is off.
-     - selftest repeats its sequence in power-down and prints pass_dead, which the
-       row selftest_dead holds at 0 in every sample: 20 of 20 at tt, slow and fast
-       (signoff sim, make selftest-corners).
+     - selftest runs the sequencer a second time with PD high and prints its TPASS as
+       pass_dead, which the row selftest_dead holds at 0 in every sample. The bench
+       that drove the controls itself read 0 in 20 of 20 at tt, slow and fast (signoff
+       sim, make selftest-corners); with the sequencer it read 0 at tt, slow and fast
+       and in two samples at tt (signoff sim).
    * - R4
      - Nothing says what TEST falling does, so a repeated test can return the old
        result, or a tester that lowers TEST before reading sees a good part fail.
      - minor
      - TEST low aborts any run, leaves test mode and clears TDONE and TPASS; results
        are valid only while TEST is high.
-     - Waits for the sequencer; its bench must run a pass then a fail without reset.
-       Listed as pending.
+     - selftest runs a pass, then TEST low and high with PD high and a fail, without
+       RSTN, at tt, slow and fast (signoff sim). The sequencer's own bench, which must
+       also check that TEST low clears TDONE and TPASS, is still pending.
    * - F1
      - The filter edges sit on their limits at the temperature ends that the locked
        corners leave out: atten80 16.02 dB at fast and -40 C, droop -2.68 dB at slow

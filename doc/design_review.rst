@@ -71,6 +71,8 @@ other runs name their command and say schematic or extracted.
        each of the four samples alone outside fails. The planted fault
        tests/faults/seq_early_q.patch (Q sampled one cycle after QSEL) fails six cases
        at each corner and is caught by seq_bench.
+       The selftest bench runs the sequencer itself through d_cosim against the transistor
+       macro, and a good part passes at tt, slow and fast (signoff sim).
    * - 5
      - With the header in triode at slow, the CM loop gain falls about 20 dB and a loop
        compensated at typical settles too slowly for 500 ns.
@@ -150,9 +152,11 @@ other runs name their command and say schematic or extracted.
      - major
      - Each comparator output is high when the signal exceeds its edge, so inside is
        CMPLO = 1 and CMPHI = 0, and both are held low when the window is off.
-     - selftest repeats its sequence in power-down and prints pass_dead, which the
-       row selftest_dead holds at 0 in every sample: 20 of 20 at tt, slow and fast
-       (signoff sim, make selftest-corners).
+     - selftest runs the sequencer a second time with PD high and prints its TPASS as
+       pass_dead, which the row selftest_dead holds at 0 in every sample. The bench
+       that drove the controls itself read 0 in 20 of 20 at tt, slow and fast (signoff
+       sim, make selftest-corners); with the sequencer it read 0 at tt, slow and fast
+       and in two samples at tt (signoff sim).
    * - R4
      - Nothing says what TEST falling does, so a repeated test can return the old
        result, or a tester that lowers TEST before reading sees a good part fail.
@@ -163,6 +167,8 @@ other runs name their command and say schematic or extracted.
        within four edges and no TDONE follows; a pass, then TEST low, the part made bad
        and TEST high again gives TPASS 0, and TPASS is never high with that run's
        TDONE.
+       The selftest bench runs a pass, then TEST low and high with PD high and a fail, without
+       RSTN, at tt, slow and fast (signoff sim).
    * - F1
      - The filter edges sit on their limits at the temperature ends that the locked
        corners leave out: atten80 16.02 dB at fast and -40 C, droop -2.68 dB at slow

@@ -99,6 +99,13 @@ The datasheet transimpedance in test mode (the N output less the P output over t
 9.28 kOhm at typical; at another corner it is that figure scaled by the corner's rppd
 sheet resistance, which the selftest bench reads from a reference resistor.
 
+The selftest bench runs the sequencer (`rtl/cowbiq_seq.sv`) in Icarus Verilog through
+ngspice's d_cosim, and its pass figure is the sequencer's TPASS. The deck compiles the
+sequencer into its own run folder before the transient, so a fresh clone needs no build
+step, and a failed compile stops the run with an error. d_cosim does not survive a reset,
+so one transient holds the sequencer's run on the live part, the edge sweep with the
+controls from the bench, and a second run of the sequencer with PD high.
+
 ## Layout of the TIA channel
 
 The TIA channel (`tia`, both halves with their CMFB) is the one drawn block. `layout/tia.py`

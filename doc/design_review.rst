@@ -6,7 +6,8 @@ cases by hand. A second reading of the plan added four cases (R1 to R4). A revie
 first cut found six more (F1 to F6), and the change that answered them (the TIA at a
 higher loop gain with a third pole, and the RT bypass ended on the channels' own state)
 was read against the specification by a reviewer who had no part in it, who found five
-(C1 to C5). X1 records the runs at crossed corners. Every case below is a fault that the
+(C1 to C5). X1 records the runs at crossed corners, and S1 and S2 two findings of the
+selftest bench once the sequencer ran in it. Every case below is a fault that the
 plan or the design had; the fix column says what the design does about it now, and the
 last column names the run that covers it and what that run showed. "signoff run" is
 the whole `signoff run signoff/cowbiq.toml` of the CI run on a clean clone, with the
@@ -234,9 +235,10 @@ other runs name their command and say schematic or extracted.
        merged into one device (layout/merge_fingers.py, make extract), which signoff
        checks against the schematic and Magic's capacitance. The receive run ends at
        0.65 us instead of 0.9 us, since wake-up now ends by 250 ns.
-     - CI run on a clean clone: rx 855, 840 and 834 s of ngspice analysis at tt, slow and
-       fast; the whole .ci/run took 15 min 54 s of wall time and 93 CPU minutes on this
-       8-core machine.
+     - CI run on a clean clone with the model and sequencer in place: rx 774, 782 and
+       761 s of ngspice at tt, slow and fast, the model bench 402, 393 and 393 s (its
+       transistor reference two runs of 140 ns), a selftest sample 115 to 138 s; the whole
+       .ci/run took 18 min 53 s of wall time and 121 CPU minutes on this 8-core machine.
    * - C1
      - The higher G raised the test-mode transimpedance from 8.77 to 9.28 kOhm while
        the window and the datasheet figure stayed at 8.77 kOhm, and the selftest bench
@@ -282,6 +284,28 @@ other runs name their command and say schematic or extracted.
      - minor
      - Updated with the new runs.
      - This table and the README.
+   * - S1
+     - TMODE and INJEN rise on the same clock edge, so the first sample follows the start
+       of the injector and the window as well as the current step. At tt the window
+       input overshoots to about twice its final value 75 ns later, CMPHI stays high
+       until 352 ns, and the input is still about 0.5 % high when I+ is read 800 ns
+       after the step.
+     - minor
+     - No change: 0.5 % is 0.04 dB against at least 0.30 dB between each 3-sigma edge
+       band and its limit. Raising INJEN some cycles after TMODE is the remedy should
+       a later design settle more slowly.
+     - selftest with the sequencer (signoff run, 20 samples at tt): edges 1.90 to 2.15
+       and -2.13 to -1.83 dB, 0.01 dB lower than with test mode held from the start;
+       the overshoot from a scratch run at tt with the waveforms written out.
+   * - S2
+     - Two of the four cycles after a QSEL or INJNEG change go to the comparator
+       synchronisers, so the window has 100 ns, not four cycles, to settle.
+     - minor
+     - No change: the comparators answer a step of test current in 23 to 26 ns at tt,
+       slow and fast, and a QSEL change moves nothing that has to settle longer.
+     - model bench (signoff run): cmp_delay 23.4, 26.5 and 24.2 ns. seq_tb runs the
+       one-channel-outside cases with the model's comparator delay at 90 ns, and the
+       four-cycle sequencer still fails the part there.
    * - X1
      - The locked corners pair slow with -40 C and fast with 85 C and leave out the
        crossings that the specification's ranges allow.

@@ -69,6 +69,8 @@ def noise(runs, out):
         data = table(os.path.join(runs, "noise", f"tt_temp_{temp}", "noise.dat"))
         ax.loglog(data[:, 0], data[:, 1] * 1e12, color=colour, label=f"tt, {temp} C")
     ax.axhline(10, color="k", ls=":", lw=1)
+    ax.set_yticks([2, 3, 4, 6, 10], ["2", "3", "4", "6", "10"])
+    ax.minorticks_off()
     ax.set_xlabel("baseband frequency (Hz)")
     ax.set_ylabel("input noise (pA/rtHz)")
     ax.set_title("differential input-referred current noise, estimate from .noise", fontsize=9)

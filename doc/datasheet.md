@@ -1,0 +1,322 @@
+# cowbiq datasheet
+
+cowbiq is a receive baseband macro for IHP SG13G2. It takes the RF current of an LNTA,
+down-converts it in a 4-phase 25 % passive mixer and turns it into I and Q baseband
+voltages for a pair of ADCs. Each channel is a pair of inverter TIAs with complex poles,
+so the macro filters as it amplifies: about 64 dBohm of conversion transimpedance, flat
+within 1.5 dB to 18 MHz and at least 16 dB down at 80 MHz. A constant-gm bias holds the
+filter over corners, a CMFB loop holds the outputs at VCM, and a built-in self-test checks
+the transimpedance of both channels with no RF source. The analog core is hand-written
+SPICE on the kit's sg13_lv devices, the TIA channel is drawn and extracted, the self-test
+sequencer is synthesisable SystemVerilog, and a real-number model serves chip-level
+simulation.
+
+## Block diagram
+
+```
+ LO0 LO90 LO180 LO270 (2.0 GHz, 25 %)        PD
+   |    |    |    |                           |
+  lodrv x4 (NAND with MIXEN, inverter) --Cc-- bias: beta multiplier, VCM, VGB, header
+                          |                   preset, RT bypass release, control logic
+ RF --(LNTA)------------- mixer: LO0->I+  LO90->Q+  LO180->I-  LO270->Q-
+                          |
+        +-----------------+------------------+
+      tia I (P, N halves, CMFB, Ro Co)    tia Q (P, N halves, CMFB, Ro Co)
+        | OUTIP OUTIN                        | OUTQP OUTQN
+  injector (+-It = 3 IREF into all four inputs)          ^ TMODE INJEN INJNEG QSEL
+  window (taps on each TIA output, mux, two comparators) -> CMPHI CMPLO
+                                                         |                 ^
+                                   cowbiq_seq (CLK, RSTN, TEST) -> TDONE TPASS
+```
+
+For an RF tone above the LO, Q leads I by 90 degrees.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| RF | input | RF current from the LNTA, the common node of the four switches |
+| LO0, LO90, LO180, LO270 | input | 2.0 GHz, 25 % duty, non-overlapping, CMOS levels |
+| IREF | input | 10 uA reference, sunk to VSS, defined in power-down too |
+| PD | input | power-down, high is off |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | baseband outputs at VCM, each for a 500 fF ADC load |
+| TEST | input | self-test request, asynchronous (sequencer) |
+| CLK | input | 20 MHz test clock (sequencer) |
+| RSTN | input | reset, low clears the sequencer asynchronously |
+| TDONE, TPASS | output | self-test done, and passed (valid with TDONE while TEST is high) |
+| TMODE, INJEN, INJNEG, QSEL | internal | from the sequencer to the analog core |
+| CMPHI, CMPLO | internal | window comparators, from the analog core to the sequencer |
+
+Each output is a passive source, 2.15 kOhm (Ro) with 0.85 pF (Co) behind the TIA. A sampler
+that starts its track phase from unrelated charge kicks the output by up to 37 % of the step,
+which decays with 2.5 to 3.4 ns; settling to 0.1 % takes 17 to 20 ns of track.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| LO | 2.0 GHz, 25 % duty, 25 ps edges from 100 ohm |
+| LNTA (as on the testbenches) | Norton source with 2 kOhm and 0.2 pF, coupled to RF through 10 pF |
+| IREF | 10 uA |
+| Output load | 500 fF on each output |
+| Test clock | 20 MHz |
+
+The signed-off corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, rppd and MIM at wcs)
+and fast (ff, 1.32 V, 85 C, at bcs). The filter rows also hold at slow and fast at both ends
+of the temperature range, and the short benches at eleven crossed corners.
+
+## Performance
+
+Every figure below comes from one CI run of the test command on a clean clone
+(`signoff run signoff/cowbiq.toml`, 2026-12-20, SIGNOFF PASS) unless the row says
+otherwise. In that run the TIA channel is drawn and extracted (Magic, fingers merged) and
+the other blocks are schematics, which the Run column calls "extracted TIA". Noise figures
+are estimates from .noise. Self-test edges are mean plus and minus 3 sigma over 20 mismatch
+samples at tt, each referred to its corner's test-mode transimpedance; their slow and fast
+columns come from `make selftest-corners` on the same design.
+
+| Figure | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| Conversion transimpedance, 10 MHz, worse of I and Q (dBohm) | at least 60 | 64.6 | 65.2 | 63.7 | rx, extracted TIA |
+| Image rejection, tone 10 MHz above the LO (dB) | at least 30 | 81.1 | 84.3 | 85.7 | rx, extracted TIA |
+| Baseband peak, 100 kHz to 18 MHz re 1 MHz (dB) | at most 1.5 | 0.39 | 0.46 | 0.32 | bb, extracted TIA |
+| Baseband droop, 100 kHz to 18 MHz re 1 MHz (dB) | at least -3 | -0.33 | -1.12 | -0.04 | bb, extracted TIA |
+| Attenuation at 80 MHz re 1 MHz (dB) | at least 16 | 21.8 | 25.6 | 18.0 | bb, extracted TIA |
+| Same three at -40 and 85 C, worst (dB) | as above | | 0.46, -1.73 (85 C), 25.6 | 0.45, -0.04, 17.3 (-40 C) | bb, extracted TIA |
+| Input noise at 1 MHz (pA/rtHz) | at most 10 | 2.9 (27 C), 3.2 (85 C) | | | noise, extracted TIA |
+| Wake-up, output CM within 10 mV (ns) | at most 500 (stretch 250) | 100 | 124 | 72 | rx, extracted TIA |
+| Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 173 | 235 | 131 | rx, extracted TIA |
+| Active power, LO drivers included (mW) | at most 8 at tt | 3.28 | | | rx, extracted TIA |
+| Power-down current (uA) | at most 10 at fast | | | 2.22 | pd, extracted TIA |
+| TIA loop phase margin (deg) | at least 45 | 75.9 | 75.5 | 75.9 | stab, extracted TIA |
+| CM loop phase margin (deg) | at least 45 | 105.4 | 111.9 | 104.4 | stab, extracted TIA |
+| Bias start-up (ns) | at most 500 | 21.0 | 26.8 | 12.9 | startup, extracted TIA |
+| Self-test upper edge, 3 sigma (dB) | 1.5 to 2.5 | 1.90 to 2.15 | 1.87 to 2.12 | 1.91 to 2.17 | selftest, extracted TIA |
+| Self-test lower edge, 3 sigma (dB) | -2.5 to -1.5 | -2.13 to -1.83 | -2.17 to -1.89 | -2.11 to -1.80 | selftest, extracted TIA |
+| Self-test passes a good part, sequencer in the loop | every sample | 20 of 20 | | | selftest, extracted TIA |
+| Self-test fails a part held in power-down | every sample | 20 of 20 | | | selftest, extracted TIA |
+| Image rejection over mismatch, on-state equivalent (dB) | at least 30 | 45.2 worst of 20 | | | match, extracted TIA |
+| Receive-mode output offset, worst of 20 samples (mV) | at most 10 | 6.55 | | | match, extracted TIA |
+| Test-mode offset at the window, worst of 20 samples (mV) | at most 6 | 2.15 | | | match, extracted TIA |
+| Model against transistors, conversion transimpedance (dB) | at most 1 | 0.05 | 0.14 | 0.25 | model |
+| Model and transistors agree on the sideband | 1 | 1 | 1 | 1 | model |
+| Sequencer bench failures, and unknown outputs in reset | 0 | 0 and 0 | | | seq_tb, model parameters of all three corners |
+| Sequencer route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 39.14, 0.115 | | | seq_flow, slow and fast with 5 % derate |
+
+The slow and fast self-test columns predate the sequencer in the bench. They were made by
+the earlier selftest deck, which drove the controls itself and held test mode from the
+start, on the same analog design; at tt the sequencer moved each edge by 0.01 dB. The image
+rejection rows see no mismatch except in the match row. The stretch goals of 250 ns are met
+with 126 ns (wake_cm) and 15 ns (wake_tone) to spare, both at slow.
+
+## Self-test
+
+Raise TEST with CLK running and RSTN high. About 45 clock cycles (2.3 us) later TDONE
+rises, and TPASS with it if both channels read inside the window with both signs of test
+current. Read TPASS while TEST is still high, then lower TEST, which leaves test mode and
+clears TDONE and TPASS. The RF input may stay connected; the mixer is open in test mode.
+
+```
+ edge           S0          +16     +20             +36     +40
+ TEST   ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\____
+ TMODE  ________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_
+ INJEN  ________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________
+ QSEL   ______________________/~~~~~~~\_______________/~~~~~~~\___________
+ INJNEG ______________________________/~~~~~~~~~~~~~~~~~~~~~~~\___________
+ sample                      I+      Q+              I-      Q-
+ TDONE  ______________________________________________________/~~~~~~~~~\_
+ TPASS  ______________________________________________________/~~~~~~~~~\_  (a good part)
+```
+
+Edges are rising edges of CLK, not to scale, counted from S0. TMODE, TDONE and TPASS
+fall three edges after TEST falls.
+
+S0 is the third rising edge of CLK after TEST rises (the fourth if the first synchroniser
+stage resolves late). The sequencer waits 16 cycles after each step of the test current and
+4 cycles after each change of QSEL or INJNEG; two cycles of each wait go to the
+synchronisers of CMPHI and CMPLO, so the window has 100 ns to settle after a change, where
+the comparators take about 25 ns at every corner (model bench).
+
+The test current It is three times IREF into each TIA input. The window reads each
+channel's TIA outputs ahead of Ro, N minus P for positive current and P minus N for
+negative, and accepts 2 dB either side of the test-mode transimpedance. That
+transimpedance and the edges are ratios of rppd, so they move with its sheet resistance;
+the datasheet figure is the one of the part's own corner.
+
+The figures below come from the model bench at each corner (`make model-params`, which
+runs the test-mode block deck `benches/model/testmode.sp` on the transistor netlist). The
+edges are the window thresholds on the differential window input, and the dB figures refer
+them to It times the test-mode transimpedance of the same corner.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Test current It (uA) | 30.5 | 30.0 | 30.9 |
+| Test-mode transimpedance, N less P over It (kOhm) | 9.28 | 10.13 | 8.41 |
+| Same, re the typical 9.28 kOhm (dB) | 0 | +0.77 | -0.86 |
+| Lower edge (mV) | 224.8 | 239.6 | 208.4 |
+| Upper edge (mV) | 357.3 | 380.8 | 331.3 |
+| Lower edge re It Zt (dB) | -2.00 | -2.01 | -2.03 |
+| Upper edge re It Zt (dB) | +2.02 | +2.02 | +2.03 |
+| Comparator delay, It step (ns) | 23.4 | 26.5 | 24.2 |
+
+A part passes when both channels read between the edges with both signs of current, so the
+self-test accepts a transimpedance within about 2 dB of its corner's figure. The 3-sigma
+spread of the edges over mismatch is in the performance table.
+
+## Power-down and wake-up
+
+With PD high the analog core draws only leakage, the LO drivers hold low and the mixer is
+open. The outputs sit at ground and CMPHI and CMPLO are low. IREF must stay connected, and
+it is sunk to VSS in power-down as well.
+
+When PD falls, the bias starts in about 20 ns. A switch across each RT makes every TIA half
+a diode-connected inverter, so Cin and CL charge to VCM within tens of nanoseconds. A
+detector on both channels' common mode opens the switches about 60 ns after the channels
+reach VCM, and a watchdog of about 300 ns opens them if the detector never trips. The
+output common mode is within 10 mV of its final value after wake_cm, and a 10 MHz tone
+within 1 dB of its final amplitude after wake_tone (performance table, and
+`doc/wake_up.png`). The wake-up assumes an LNTA whose coupling capacitor at RF charges
+through its output resistance in about 20 ns.
+
+The model holds its outputs at the power-down level for wake_hold after PD falls and then
+moves the common mode to VCM with time constant wake_tau. Both come from a release of the
+baseband alone, with the mixer open (`benches/model/release.sp`): 48, 66 and 31 ns of hold
+and 15, 14 and 12 ns of time constant at tt, slow and fast, which put the model's common
+mode within 10 mV at 106, 120 and 77 ns.
+
+## Real-number model
+
+`model/cowbiq.sv` (module `cowbiq`) is a real-number model of the analog core for chip
+simulation, in SystemVerilog that Icarus 13 runs with `-g2012`. Its RF input is the complex
+envelope of the RF current about the LO (`rf_re`, `rf_im`, amperes). Its outputs are the four
+baseband voltages, CMPHI and CMPLO, and the supply current `idd`. Control inputs are PD,
+TMODE, INJEN, INJNEG, QSEL and `iref_ok` (the reference is present).
+
+The model reads its parameters from a text file given by `+cowbiq_params=FILE` (default
+`cowbiq_params.txt`, or the parameter PARAMS). `model/params/tt.txt`, `slow.txt` and
+`fast.txt` are made by `make model-params` from the model bench at each corner, and must not
+be edited. A missing, unknown, repeated or garbled parameter stops the simulation. It steps
+at a fixed interval (parameter STEP, 0.1 ns by default; 1 ns is enough for the self-test).
+
+```
+cowbiq #(.STEP(1.0)) u_rx (
+  .rf_re(rf_re), .rf_im(rf_im), .pd(pd), .tmode(tmode), .injen(injen), .injneg(injneg),
+  .qsel(qsel), .iref_ok(1'b1), .outip(outip), .outin(outin), .outqp(outqp), .outqn(outqn),
+  .cmphi(cmphi), .cmplo(cmplo), .idd(idd));
+```
+
+```
+iverilog -g2012 -o chip.vvp model/cowbiq.sv rtl/cowbiq_seq.sv chip_tb.sv
+vvp chip.vvp +cowbiq_params=model/params/slow.txt
+```
+
+`model/tone_tb.sv` is a small example: it applies a tone at one sideband and prints the
+transimpedance of I and Q and the phase of Q against I.
+
+| Behaviour | Equations and parameters |
+|---|---|
+| Receive | y = conv k p1 p2 / ((s - p1)(s - p2)) / (1 + s/(2 pi fp)) e, I = Re y, Q = -Im y, each pole a first-order section exact for a held input |
+| Outputs | OUTIP = cm + I/2, OUTIN = cm - I/2, likewise Q |
+| Power-down | outputs at vpd, comparators low, idd = ipd, filter cleared |
+| Wake-up | outputs held at vpd for wake_hold after PD falls, then the CM moves to vcm with time constant wake_tau; the filter starts from rest |
+| Test mode | mixer open; I = -s it zt_test_i, s = +1 or -1 with INJNEG, first order with test_tau |
+| Window | d = (QSEL ? Q : I) times (INJNEG ? 1 : -1), CMPLO = d > edge_lo, CMPHI = d > edge_hi, delayed by cmp_delay, both low unless TMODE, PD low and iref_ok |
+| Supply | ipd, iact (receiving and during the wake hold), itest |
+
+The two poles p1 and p2 are not a conjugate pair. The RF node couples each path to the one
+before it, so in the complex baseband the filter has complex coefficients and a tone below
+the LO sees a slightly different response from one above. The model bench fits k, p1, p2 and
+a third pole (which the model keeps as the real pole fp) to the on-state AC response of
+both sidebands at once.
+
+Each parameter file comes from block runs at its corner, made by the model bench
+(`benches/model/model_bench.py`, bench `model` of `signoff/cowbiq.toml`) through the same
+models and cells as every other bench, with the TIA extracted.
+
+| Parameter | Block run |
+|---|---|
+| k, p1, p2, fp | the baseband through the mixer's on-state equivalent, AC, both sidebands, fitted with one complex three-pole response |
+| conv | lodrv and mixer, transient, an ideal RF current into the TIA inputs held at VCM |
+| vcm, iact | the baseband operating point, and the LO drivers' current in the mixer run |
+| wake_hold, wake_tau, vpd | release of the baseband from power-down |
+| ipd | the whole core in power-down, the larger of LO running and LO held low |
+| it, zt_test_i, zt_test_q, edge_lo, edge_hi, test_tau, cmp_delay, itest | test mode, a step of test current |
+
+The bench then runs the model in Icarus on a 10 MHz tone above and below the LO and compares
+its conversion transimpedance with a whole-circuit transistor run of its own, receiving
+from the start, one for each sideband (`benches/model/reference.sp`, read over 40 to 140 ns).
+
+| Model bench figure, CI run | tt | slow | fast |
+|---|---|---|---|
+| Model, above / below the LO, I (dBohm) | 64.69 / 64.28 | 65.33 / 64.89 | 63.98 / 63.67 |
+| Transistors, above / below, I (dBohm) | 64.64 / 64.26 | 65.27 / 64.85 | 63.74 / 63.44 |
+| Transistors, above / below, Q (dBohm) | 64.63 / 64.24 | 65.20 / 64.87 | 63.73 / 63.43 |
+| zt_err_db, worst of I and Q and both sidebands | 0.05 | 0.14 | 0.25 |
+| Q ahead of I, transistors, above / below (deg) | 89.9 / -90.2 | 89.8 / -90.3 | 90.0 / -90.1 |
+| conv | 0.2233 | 0.2257 | 0.2266 |
+| k (ohm) | 7322 | 7732 | 6734 |
+| fn / Q above the LO, as bb reads them (MHz) | 20.6 / 0.88 | 17.4 / 0.90 | 24.8 / 0.87 |
+| fn / Q below the LO (MHz) | 23.0 / 0.95 | 19.7 / 0.96 | 27.2 / 0.95 |
+| fp, third pole (MHz) | 82.8 | 70.8 | 98.3 |
+| Fit against the AC response, 1 to 30 MHz (dB) | 0.013 | 0.019 | 0.009 |
+| Bench time, single thread under CI load (s) | 402 | 393 | 393 |
+
+Between 1 and 100 MHz the model follows the on-state AC response within 0.013 dB up to
+30 MHz and within 0.14 dB up to 100 MHz at every corner (`make model-sweep`,
+`doc/model_sweep.png`). The model knows nothing of noise, offset, mismatch, distortion or
+the LO's harmonics, and the receive path ignores the LO inputs and IREF.
+
+## Sequencer
+
+`rtl/cowbiq_seq.sv` (module `cowbiq_seq`) is the self-test sequencer, synthesisable
+SystemVerilog on one clock. TEST, CMPHI and CMPLO pass two-flop synchronisers. RSTN clears
+every register asynchronously, with CLK stopped too, and its release passes a two-flop
+synchroniser. The README gives the port table and the sample edges.
+
+It is checked three ways.
+- `benches/seq_tb.sv` runs it around the model with the parameters of tt, slow and fast:
+  a good part passes; parts 3 dB high and 3 dB low fail; a part with one channel outside
+  fails, also with the comparator delay raised to 90 ns, and so does a part with any one of
+  the four samples outside; a dead part (PD high, or no reference) fails; TEST falling
+  aborts and clears; a pass then a fail without reset reports the fail; RSTN with CLK
+  stopped clears every register. A reset test with CLK never started counts the outputs
+  that are unknown while RSTN is low.
+- The selftest bench runs it inside ngspice through d_cosim against the transistor macro,
+  for a good part and for one held in power-down.
+- `flow/seq.sh` takes it through the kit's stock OpenROAD flow and times it at slow and
+  fast with a 5 % derate.
+
+| Flow figure (seq_flow, CI run) | Result |
+|---|---|
+| Detailed-route violations | 0 |
+| Worst setup slack, slow and fast, 5 % derate (ns) | 39.14 (slow) |
+| Worst hold slack, slow and fast, 5 % derate (ns) | 0.115 (fast, between the stages of the TEST synchroniser) |
+| Cells | 92, of which 21 flip-flops (1,684 um2), in a core of 4,801 um2 |
+
+The sequencer's own area and power are not part of the analog figures above.
+
+## Not yet met
+
+Every locked row is met in the CI run above, and `signoff/pending` is empty. The thinnest
+margins are the hold slack of the sequencer (0.115 ns at fast), wake_tone at slow against
+its stretch goal (235 against 250 ns), the baseband peak (1.04 dB) and atten80 at fast and
+-40 C (1.26 dB).
+
+What the figures leave out:
+- Only the TIA channel is drawn. The mixer, LO drivers, bias, injector and window are
+  simulated as schematics with estimated wire loads, and no top-level layout exists.
+- Noise figures are estimates from .noise on the on-state equivalent, not a periodic noise
+  analysis of the switching mixer.
+- The edges' slow and fast columns were not rerun with the sequencer in the bench.
+- The model has no noise, offset, mismatch or distortion.
+
+## Plots
+
+- `doc/bb_response.png`: the baseband response at tt, slow and fast, both sidebands.
+- `doc/wake_up.png`: output common mode and I signal after PD falls, at the three corners.
+- `doc/noise.png`: input-referred noise against frequency at tt, 27 and 85 C.
+- `doc/model_sweep.png`: the model against the on-state AC from 1 to 100 MHz.
+- `doc/tia_layout.png`: the drawn TIA channel.

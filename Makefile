@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 .PHONY: rx test unit signoff layout extract layout-png seq-flow sim-all rx-long selftest-sweep selftest-corners blocks crossed model-params model-sweep plots clean
 
 # MAIN JOB
-rx:
+rx: extract
 	$(SIM) rx --corner tt
 
 # TESTS
@@ -41,13 +41,13 @@ seq-flow:
 
 # LONGER RUNS
 # Each bench at each corner, one at a time, as a designer would while working.
-sim-all:
+sim-all: extract
 	for bench in rx bb noise pd stab startup selftest match; do \
 	  for corner in tt slow fast; do $(SIM) $$bench --corner $$corner || exit 1; done; \
 	done
 
 # The receive run at slow, taken to 3 us, against the settled values of the 0.65 us run.
-rx-long:
+rx-long: extract
 	$(SIM) rx_long --corner slow
 
 # Self-test at fast with It swept from 30 to 45 uA: linearity and PMOS saturation margin.
@@ -55,18 +55,18 @@ selftest-sweep:
 	$(SIM) selftest_sweep --corner fast --schematic
 
 # The self-test with 20 mismatch samples at slow and at fast; signoff run holds it at tt.
-selftest-corners:
+selftest-corners: extract
 	$(SIM) selftest --corner slow -j 3 --out build/selftest-slow
 	$(SIM) selftest --corner fast -j 3 --out build/selftest-fast
 
 # The block benches in benches/blocks at typical.
-blocks:
+blocks: extract
 	$(SIM) mixer_tb injector_tb window_tb --corner tt -j 3 --out build/blocks
 
 # Each block's shortest bench at the crossings of process, passives, supply and temperature
 # that the locked corners leave out (runs/crossed.toml).
 CROSSED := slow_hot,slow_high,fast_cold,fast_hot_low,fast_cold_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold,tt_cold,tt_hot
-crossed:
+crossed: extract
 	for bench in bb stab startup pd; do \
 	  signoff sim runs/crossed.toml $$bench --corner $(CROSSED) --out build/crossed/$$bench || exit 1; \
 	done
@@ -75,7 +75,7 @@ crossed:
 # MODEL
 # The model bench at the three corners; its parameter files are committed in model/params
 # for the sequencer bench, which runs without a simulator.
-model-params:
+model-params: extract
 	$(SIM) model --corner tt,slow,fast -j 3 --out build/model
 	for corner in tt slow fast; do \
 	  cp build/model/spec/model/$$corner/cowbiq_params.txt model/params/$$corner.txt || exit 1; \

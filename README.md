@@ -205,7 +205,7 @@ built yet.
 
 | Command | What it does |
 |---|---|
-| `make rx` | the main job: the whole-circuit receive bench at typical, printing its figures |
+| `make rx` | the main job: draws and extracts the TIA channel, then runs the whole-circuit receive bench at typical and prints its figures |
 | `make test` | the tests, as CI runs them: unit tests of the measurement scripts, the model's known answers in Icarus, `make extract`, then `signoff run signoff/tia.toml` and `signoff run signoff/cowbiq.toml` |
 | `make layout` | draws the TIA channel into `build/gds/tia.gds` (`make layout-png` also redraws `doc/tia_layout.png`) |
 | `make extract` | extracts the drawn channel and merges its fingers into `build/extracted/tia_merged.spice` |

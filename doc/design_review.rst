@@ -46,7 +46,10 @@ other runs name their command and say schematic or extracted.
        fast) gave 3-sigma bands of -2.17 to -1.89 and 1.87 to 2.12 dB at slow and
        -2.11 to -1.80 and 1.91 to 2.17 dB at fast, with -2.12 to -1.82 and 1.91 to
        2.16 dB at tt (signoff run): at least 0.30 dB inside every band, against 0.10 dB
-       at slow before.
+       at slow before. With the sequencer in the bench the bands are -2.13 to -1.83 and
+       1.90 to 2.15 dB at tt (signoff run), -2.17 to -1.89 and 1.87 to 2.12 dB at slow
+       and -2.14 to -1.83 and 1.88 to 2.14 dB at fast (make selftest-corners), at least
+       0.33 dB inside every band.
        The mirror copies that set an edge stay m= copies. The kit divides the
        threshold and mobility draw of a device by the square root of its m, so such a
        copy draws like the mean of separate instances. Only its 2 nm length and 4 nm
@@ -156,8 +159,8 @@ other runs name their command and say schematic or extracted.
      - selftest runs the sequencer a second time with PD high and prints its TPASS as
        pass_dead, which the row selftest_dead holds at 0 in every sample. The bench
        that drove the controls itself read 0 in 20 of 20 at tt, slow and fast (signoff
-       sim, make selftest-corners); with the sequencer it read 0 at tt, slow and fast
-       and in two samples at tt (signoff sim).
+       sim, make selftest-corners); with the sequencer it read 0 in 20 of 20 at tt
+       (signoff run) and at slow and fast (make selftest-corners).
    * - R4
      - Nothing says what TEST falling does, so a repeated test can return the old
        result, or a tester that lowers TEST before reading sees a good part fail.
@@ -246,9 +249,9 @@ other runs name their command and say schematic or extracted.
      - critical
      - The edge strings were lengthened for 9.28 kOhm and the selftest bench sweeps
        its current at the TIA inputs, reading the window's own inputs (failures).
-     - make selftest-corners and signoff run (20 samples, extracted channel): 3-sigma
-       bands at least 0.30 dB inside both edge bands at tt, slow and fast;
-       selftest_pass 20 of 20 at each.
+     - make selftest-corners and signoff run (20 samples, extracted channel, sequencer
+       in the bench): 3-sigma bands at least 0.33 dB inside both edge bands at tt, slow
+       and fast; selftest_pass 20 of 20 at each.
    * - C2
      - The first detector tripped 90 to 120 mV below VCM and its current-starved
        delay spread from 16 to 53 ns, so at slow the bypass opened into the coupling

@@ -70,8 +70,8 @@ the worst distance to the limit, with the stretch goal's in parentheses.
 | TIA loop phase margin (deg) | at least 45 | 75.9 | 75.5 | 75.9 | 30.5 |
 | CM loop phase margin (deg) | at least 45 | 105.4 | 111.9 | 104.4 | 59.4 |
 | Bias start-up (ns) | at most 500 | 21.0 | 26.8 | 12.9 | 473 |
-| Self-test upper edge, 3 sigma (dB) | 1.5 to 2.5 | 1.90 to 2.15 | 1.87 to 2.12 | 1.91 to 2.17 | 0.33 |
-| Self-test lower edge, 3 sigma (dB) | -2.5 to -1.5 | -2.13 to -1.83 | -2.17 to -1.89 | -2.11 to -1.80 | 0.30 |
+| Self-test upper edge, 3 sigma (dB) | 1.5 to 2.5 | 1.90 to 2.15 | 1.87 to 2.12 | 1.88 to 2.14 | 0.35 |
+| Self-test lower edge, 3 sigma (dB) | -2.5 to -1.5 | -2.13 to -1.83 | -2.17 to -1.89 | -2.14 to -1.83 | 0.33 |
 | Self-test passes a good part | every sample | 20 of 20 | 20 of 20 | 20 of 20 | |
 | Model against transistors, conversion transimpedance (dB) | at most 1 | 0.05 | 0.14 | 0.25 | 0.75 |
 | Sequencer bench failures, around the model at each corner's parameters | 0 | 0 | | | |
@@ -94,10 +94,9 @@ The project's own rows, from the same run:
 Beside its rows stab prints the TIA loop gain at 10 kHz (11.4 to 11.5 dB at tt, slow and fast)
 and a half's input impedance at 1 MHz (294 to 318 ohm), against the RF node's 1.72 kOhm. The
 model also agrees with the transistors on the sideband (Q ahead of I by 89.8 to 90.0 degrees
-above the LO and by -90.1 to -90.3 below, row model_sideband). The self-test's tt column comes
-from the selftest bench with the sequencer in the loop; its slow and fast columns were made by
-`make selftest-corners` with the earlier deck, which drove the controls itself, on the same
-analog design. The receive run took 774, 782 and 761 s of ngspice at tt, slow and fast, and
+above the LO and by -90.1 to -90.3 below, row model_sideband). The self-test runs the sequencer
+in the loop; its slow and fast columns come from `make selftest-corners` (20 samples at each,
+2026-12-20) on the same design. The receive run took 774, 782 and 761 s of ngspice at tt, slow and fast, and
 the model bench 402, 393 and 393 s, in that run. The whole `.ci/run` took 18 min 53 s of
 wall time and 121 CPU minutes on an 8-core machine (about 61 minutes on two cores). The
 planted faults are each caught: RB at half its length by atten80, Cin of one half at half

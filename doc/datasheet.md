@@ -75,8 +75,7 @@ Every figure below comes from one CI run of the test command on a clean clone
 otherwise. In that run the TIA channel is drawn and extracted (Magic, fingers merged) and
 the other blocks are schematics, which the Run column calls "extracted TIA". Noise figures
 are estimates from .noise. Self-test edges are mean plus and minus 3 sigma over 20 mismatch
-samples at tt, each referred to its corner's test-mode transimpedance; their slow and fast
-columns come from `make selftest-corners` on the same design.
+samples, each referred to its corner's test-mode transimpedance.
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -94,10 +93,10 @@ columns come from `make selftest-corners` on the same design.
 | TIA loop phase margin (deg) | at least 45 | 75.9 | 75.5 | 75.9 | stab, extracted TIA |
 | CM loop phase margin (deg) | at least 45 | 105.4 | 111.9 | 104.4 | stab, extracted TIA |
 | Bias start-up (ns) | at most 500 | 21.0 | 26.8 | 12.9 | startup, extracted TIA |
-| Self-test upper edge, 3 sigma (dB) | 1.5 to 2.5 | 1.90 to 2.15 | 1.87 to 2.12 | 1.91 to 2.17 | selftest, extracted TIA |
-| Self-test lower edge, 3 sigma (dB) | -2.5 to -1.5 | -2.13 to -1.83 | -2.17 to -1.89 | -2.11 to -1.80 | selftest, extracted TIA |
-| Self-test passes a good part, sequencer in the loop | every sample | 20 of 20 | | | selftest, extracted TIA |
-| Self-test fails a part held in power-down | every sample | 20 of 20 | | | selftest, extracted TIA |
+| Self-test upper edge, 3 sigma (dB) | 1.5 to 2.5 | 1.90 to 2.15 | 1.87 to 2.12 | 1.88 to 2.14 | selftest, extracted TIA |
+| Self-test lower edge, 3 sigma (dB) | -2.5 to -1.5 | -2.13 to -1.83 | -2.17 to -1.89 | -2.14 to -1.83 | selftest, extracted TIA |
+| Self-test passes a good part, sequencer in the loop | every sample | 20 of 20 | 20 of 20 | 20 of 20 | selftest, extracted TIA |
+| Self-test fails a part held in power-down | every sample | 20 of 20 | 20 of 20 | 20 of 20 | selftest, extracted TIA |
 | Image rejection over mismatch, on-state equivalent (dB) | at least 30 | 45.2 worst of 20 | | | match, extracted TIA |
 | Receive-mode output offset, worst of 20 samples (mV) | at most 10 | 6.55 | | | match, extracted TIA |
 | Test-mode offset at the window, worst of 20 samples (mV) | at most 6 | 2.15 | | | match, extracted TIA |
@@ -106,9 +105,8 @@ columns come from `make selftest-corners` on the same design.
 | Sequencer bench failures, and unknown outputs in reset | 0 | 0 and 0 | | | seq_tb, model parameters of all three corners |
 | Sequencer route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 39.14, 0.115 | | | seq_flow, slow and fast with 5 % derate |
 
-The slow and fast self-test columns predate the sequencer in the bench. They were made by
-the earlier selftest deck, which drove the controls itself and held test mode from the
-start, on the same analog design; at tt the sequencer moved each edge by 0.01 dB. The image
+The slow and fast self-test columns come from `make selftest-corners` (20 mismatch samples
+at each corner, sequencer in the loop, same design). The image
 rejection rows see no mismatch except in the match row. The stretch goals of 250 ns are met
 with 126 ns (wake_cm) and 15 ns (wake_tone) to spare, both at slow.
 
@@ -310,13 +308,29 @@ What the figures leave out:
   simulated as schematics with estimated wire loads, and no top-level layout exists.
 - Noise figures are estimates from .noise on the on-state equivalent, not a periodic noise
   analysis of the switching mixer.
-- The edges' slow and fast columns were not rerun with the sequencer in the bench.
 - The model has no noise, offset, mismatch or distortion.
 
 ## Plots
 
-- `doc/bb_response.png`: the baseband response at tt, slow and fast, both sidebands.
-- `doc/wake_up.png`: output common mode and I signal after PD falls, at the three corners.
-- `doc/noise.png`: input-referred noise against frequency at tt, 27 and 85 C.
-- `doc/model_sweep.png`: the model against the on-state AC from 1 to 100 MHz.
-- `doc/tia_layout.png`: the drawn TIA channel.
+The first three are made by `make plots` from the run folders of `make test` (here the CI
+run above), the model sweep by `make model-sweep` and the layout by `make layout-png`.
+
+Baseband response of the I channel at tt, slow and fast, above and below the LO:
+
+![baseband response](bb_response.png)
+
+Output common mode and I signal after PD falls, 10 MHz tone of 10 uA above the LO:
+
+![wake-up](wake_up.png)
+
+Differential input-referred noise at tt, 27 and 85 C, estimate from .noise:
+
+![input noise](noise.png)
+
+The model in Icarus against the on-state AC response it was fitted to, at the three corners:
+
+![model sweep](model_sweep.png)
+
+The drawn TIA channel (266.9 x 210.8 um):
+
+![TIA channel layout](tia_layout.png)

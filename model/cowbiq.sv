@@ -137,12 +137,27 @@ module cowbiq #(
       $fatal(1, "cowbiq: %s: wake_tau, test_tau and fp must be positive, wake_hold and cmp_delay not negative", file_name);
   endtask
 
+  // COMPLEX POLE
+  // y' = p (y - u) over one step h with u held: y += (1 - exp(p h)) (u - y)
+  task automatic pole_step(input real pole_re, input real pole_im, input real h,
+                           input real u_re, input real u_im,
+                           inout real y_re, inout real y_im);
+    real decay_re, decay_im, gain_re, gain_im, error_re, error_im;
+    decay_re = $exp(pole_re * h) * $cos(pole_im * h);
+    decay_im = $exp(pole_re * h) * $sin(pole_im * h);
+    gain_re  = 1.0 - decay_re;
+    gain_im  = -decay_im;
+    error_re = u_re - y_re;
+    error_im = u_im - y_im;
+    y_re = y_re + gain_re * error_re - gain_im * error_im;
+    y_im = y_im + gain_re * error_im + gain_im * error_re;
+  endtask
+
   // ONE STEP
   task automatic advance;
     real h;
-    real decay1_re, decay1_im, decay2_re, decay2_im;
     real decay_out, decay_test, decay_wake;
-    real drive_re, drive_im, mixed_re, mixed_im, last_re, last_im;
+    real drive_re, drive_im, mixed_re, mixed_im;
     real sign, target_i, target_q, diff_i, diff_q, window;
     bit  powered, testing, holding;
 
@@ -164,11 +179,6 @@ module cowbiq #(
     holding = powered && ($realtime - wake_start) * 1e-9 < wake_hold;
 
     if (powered && !holding) begin
-      // exp(p h) of each section
-      decay1_re  = $exp(p1_re * h) * $cos(p1_im * h);
-      decay1_im  = $exp(p1_re * h) * $sin(p1_im * h);
-      decay2_re  = $exp(p2_re * h) * $cos(p2_im * h);
-      decay2_im  = $exp(p2_re * h) * $sin(p2_im * h);
       decay_out  = $exp(-2.0 * PI * fp * h);
       decay_test = $exp(-h / test_tau);
       decay_wake = $exp(-h / wake_tau);
@@ -186,21 +196,9 @@ module cowbiq #(
       drive_re = k_re * mixed_re - k_im * mixed_im;
       drive_im = k_re * mixed_im + k_im * mixed_re;
 
-      // pole p1
-      last_re  = first_re;
-      last_im  = first_im;
-      first_re = decay1_re * last_re - decay1_im * last_im
-               + (1.0 - decay1_re) * drive_re + decay1_im * drive_im;
-      first_im = decay1_re * last_im + decay1_im * last_re
-               + (1.0 - decay1_re) * drive_im - decay1_im * drive_re;
-
-      // pole p2
-      last_re   = second_re;
-      last_im   = second_im;
-      second_re = decay2_re * last_re - decay2_im * last_im
-                + (1.0 - decay2_re) * first_re + decay2_im * first_im;
-      second_im = decay2_re * last_im + decay2_im * last_re
-                + (1.0 - decay2_re) * first_im - decay2_im * first_re;
+      // poles p1 and p2
+      pole_step(p1_re, p1_im, h, drive_re, drive_im, first_re, first_im);
+      pole_step(p2_re, p2_im, h, first_re, first_im, second_re, second_im);
 
       // output pole, I = Re(y), Q = -Im(y)
       receive_i = decay_out * receive_i + (1.0 - decay_out) * second_re;

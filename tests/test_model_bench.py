@@ -47,6 +47,11 @@ class Files(unittest.TestCase):
             mb.read_figures("zt_i_db = 60\nzt_i_db = 61\n", ["zt_i_db"])
         with self.assertRaises(mb.BenchError):
             mb.read_figures("zt_i_db = nanx\n", ["zt_i_db"])
+        # a NaN would slip through max() in zt_error
+        with self.assertRaises(mb.BenchError):
+            mb.read_figures("zt_i_db = nan\n", ["zt_i_db"])
+        with self.assertRaises(mb.BenchError):
+            mb.read_figures("zt_i_db = inf\n", ["zt_i_db"])
         self.assertEqual(mb.read_figures("x\n zt_i_db = 60.5\n", ["zt_i_db"]), {"zt_i_db": 60.5})
 
 

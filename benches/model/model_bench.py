@@ -59,9 +59,12 @@ def read_figures(text, names):
             if match.group(1) in found:
                 raise BenchError(f"{match.group(1)} printed twice")
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise BenchError(f"{match.group(1)}: not a number '{match.group(2)}'")
+            if not math.isfinite(value):
+                raise BenchError(f"{match.group(1)} is {match.group(2)}")
+            found[match.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise BenchError("not printed: " + ", ".join(missing))

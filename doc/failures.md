@@ -104,3 +104,8 @@ bench and corner that showed them; all are schematic runs unless they say otherw
 - Seen: a complex two-pole filter fitted to the response ahead of Ro, with Ro and Co as a separate real pole, missed the output response by up to 0.47 dB between 1 and 30 MHz at tt. The first fit, in unscaled rad/s, gave no usable poles at all.
 - Cause: Ro and Co also load the TIA output, so that node has a pole and a zero of its own and is no two-pole response. The unscaled least-squares system spanned 17 decades.
 - Fix: one fit of a complex three-pole response to the output itself, in frequency scaled to 20 MHz. The third pole stands for the output network in the model, and the fit is within 0.02 dB from 1 to 30 MHz at each corner.
+
+## Sequencer in the selftest bench lost across a reset
+- Seen: with the sequencer in the selftest bench through d_cosim, the dead-part repeat after `alterparam` and `reset` reported "mismatched counts 2/0" and hung (selftest at tt, signoff sim).
+- Cause: d_cosim does not survive ngspice's reset, so the Icarus side of the second transient never started.
+- Fix: one transient of 11.2 us holds the sequencer's run on the live part, the edge sweep with the controls taken from the bench through a B-source mux, and a second run of the sequencer with PD high. A missing seq.vvp also hangs d_cosim, so the deck compiles it first and quits with an error if the compile fails.

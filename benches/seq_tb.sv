@@ -21,6 +21,7 @@ module seq_tb;
   localparam int CLEAR_LIMIT = 4;                        // edges from TEST low to outputs low
   localparam int REST        = 10;
   localparam int QUIET       = 60;                       // longer than a whole run
+  localparam int MIN_LOW_NS  = 60;                       // TEST low time that always aborts
 
   // DUT AND MODEL
   logic CLK = 1'b0;
@@ -166,21 +167,22 @@ module seq_tb;
     wait_done(passed);
   endtask
 
+  // Every output must be low within CLEAR_LIMIT edges of TEST falling and stay low.
   task automatic drop_test(input int quiet);
     int n;
 
     @(negedge CLK);
     TEST = 1'b0;
-    for (n = 0; n < CLEAR_LIMIT && {TMODE, INJEN, TDONE, TPASS} !== 4'b0000; n++)
+    for (n = 0; n < CLEAR_LIMIT && outputs() !== 6'b0; n++)
       @(negedge CLK);
-    if ({TMODE, INJEN, TDONE, TPASS} !== 4'b0000)
-      fail($sformatf("TMODE INJEN TDONE TPASS = %b %0d cycles after TEST fell",
-                     {TMODE, INJEN, TDONE, TPASS}, CLEAR_LIMIT));
+    if (outputs() !== 6'b0)
+      fail($sformatf("TMODE INJEN INJNEG QSEL TDONE TPASS = %b %0d cycles after TEST fell",
+                     outputs(), CLEAR_LIMIT));
     repeat (quiet) begin
       @(negedge CLK);
-      if ({TMODE, INJEN, TDONE, TPASS} !== 4'b0000)
-        fail($sformatf("TMODE INJEN TDONE TPASS = %b at %0d ns with TEST low",
-                       {TMODE, INJEN, TDONE, TPASS}, $time));
+      if (outputs() !== 6'b0)
+        fail($sformatf("TMODE INJEN INJNEG QSEL TDONE TPASS = %b at %0d ns with TEST low",
+                       outputs(), $time));
     end
   endtask
 
@@ -234,6 +236,7 @@ module seq_tb;
   logic [5:0] first_outputs;
   string      expected_schedule;
   logic       passed;
+  bit         aborted;
 
   initial begin
     // The first drive of RSTN is nonblocking so that every always_ff already waits for its edge.
@@ -309,13 +312,58 @@ module seq_tb;
     iref_ok = 1'b0;
     expect_result("no_reference", 1'b0);
 
-    // abort between the Q+ and I- samples
+    // abort between the Q+ and I- samples, with INJNEG high
     raise_test();
     repeat (Q_PLUS + 5) @(negedge CLK);
     recording = 0;
-    if (TMODE !== 1'b1 || TDONE !== 1'b0) fail("not mid-run when TEST fell");
+    if (TMODE !== 1'b1 || INJNEG !== 1'b1 || TDONE !== 1'b0) fail("INJNEG not high mid-run when TEST fell");
     drop_test(QUIET);
     end_case("abort");
+
+    // abort while QSEL is high
+    raise_test();
+    repeat (I_PLUS + 1) @(negedge CLK);
+    recording = 0;
+    if (TMODE !== 1'b1 || QSEL !== 1'b1 || TDONE !== 1'b0) fail("QSEL not high when TEST fell");
+    drop_test(QUIET);
+    end_case("abort_qsel");
+
+    // An unknown TEST must not start a run.
+    @(negedge CLK);
+    TEST = 1'bx;
+    repeat (QUIET) begin
+      @(negedge CLK);
+      if (outputs() !== 6'b0)
+        fail($sformatf("TMODE INJEN INJNEG QSEL TDONE TPASS = %b at %0d ns with TEST unknown",
+                       outputs(), $time));
+    end
+    TEST = 1'b0;
+    repeat (REST) @(negedge CLK);
+    end_case("test_unknown");
+
+    // TEST low for its minimum time, placed just after a rising edge, aborts a run, and the
+    // next run takes its whole length again.
+    raise_test();
+    repeat (Q_PLUS + 1) @(negedge CLK);
+    recording = 0;
+    @(posedge CLK);
+    #1;
+    TEST = 1'b0;
+    #(MIN_LOW_NS);
+    TEST = 1'b1;
+    edges = 0;
+    aborted = 0;
+    repeat (CLEAR_LIMIT + 2) begin
+      @(negedge CLK);
+      if (outputs() === 6'b0) aborted = 1;
+    end
+    if (!aborted) fail($sformatf("a %0d ns low pulse on TEST did not abort the run", MIN_LOW_NS));
+    wait_done(passed);
+    if (passed !== 1'bx && passed !== 1'b1) fail($sformatf("TPASS = %b after the abort, expected 1", passed));
+    if (edges < Q_MINUS)
+      fail($sformatf("TDONE %0d edges after TEST rose again, a whole run is %0d", edges, Q_MINUS));
+    drop_test(REST);
+    end_case("minimum_low");
 
     // pass, then fail without reset
     run(passed);

@@ -76,16 +76,7 @@ module cowbiq_seq (
       INJEN      <= 1'b0;
       TDONE      <= 1'b0;
       TPASS      <= 1'b0;
-    end else if (!test_on) begin
-      state      <= IDLE;
-      count      <= '0;
-      step       <= 2'd0;
-      all_inside <= 1'b0;
-      TMODE      <= 1'b0;
-      INJEN      <= 1'b0;
-      TDONE      <= 1'b0;
-      TPASS      <= 1'b0;
-    end else begin
+    end else if (test_on) begin
       case (state)
         IDLE: begin
           state      <= RUN;
@@ -115,6 +106,16 @@ module cowbiq_seq (
 
         default: ;
       endcase
+    end else begin
+      // TEST low, or unknown in simulation, holds the sequencer idle.
+      state      <= IDLE;
+      count      <= '0;
+      step       <= 2'd0;
+      all_inside <= 1'b0;
+      TMODE      <= 1'b0;
+      INJEN      <= 1'b0;
+      TDONE      <= 1'b0;
+      TPASS      <= 1'b0;
     end
 
   // The step that comes after Q- is 0 again, so QSEL and INJNEG are low once the run is done.

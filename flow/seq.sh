@@ -31,13 +31,6 @@ results=$work/results/$design
 [ -f "$results/6_final.odb" ] && [ -f "$results/6_final.spef" ] \
   || fail "no 6_final.odb or 6_final.spef in $results"
 
-# ROUTE VIOLATIONS
-violations=$(python3 - "$work/logs/$design/5_2_route.json" <<'PY'
-import json, sys
-print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))
-PY
-) || fail "no detailed-route violation count in $work/logs/$design/5_2_route.json"
-
 # TIMING
 # One session for each corner, with the committed SDC and its derates.
 libs=$FLOW_HOME/platforms/ihp-sg13g2/lib
@@ -52,25 +45,6 @@ for corner in slow fast; do
     > "$work/sta_$corner.log" 2>&1 || fail "timing at $corner failed, see $work/sta_$corner.log"
 done
 
-figures=$(python3 - "$work" "$violations" <<'PY'
-import math, re, sys
-work, violations = sys.argv[1], sys.argv[2]
-worst = {}
-for corner in ("slow", "fast"):
-    text = open(f"{work}/sta_{corner}.log").read()
-    for name in ("setup_slack_ns", "hold_slack_ns"):
-        found = re.findall(rf"^{name} (\S+)$", text, re.M)
-        if len(found) != 1:
-            sys.exit(f"{name} not found once at {corner}")
-        value = float(found[0])
-        # OpenSTA gives a huge slack when nothing is timed.
-        if not math.isfinite(value) or abs(value) > 1e6:
-            sys.exit(f"{name} at {corner} is {found[0]}, nothing was timed")
-        worst[name] = min(worst.get(name, value), value)
-print(f"route_violations = {violations}")
-print(f"setup_slack_ns = {worst['setup_slack_ns']:.3f}")
-print(f"hold_slack_ns = {worst['hold_slack_ns']:.3f}")
-PY
-) || fail "slack not read from $work/sta_slow.log or $work/sta_fast.log"
+figures=$(python3 "$root/flow/figures.py" "$work") || fail "figures not read from $work"
 
 echo "$figures"

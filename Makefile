@@ -2,7 +2,7 @@ CONFIG := signoff/cowbiq.toml
 SIM := signoff sim $(CONFIG)
 PYTHON_EXE ?= python3
 
-.PHONY: rx test unit signoff layout extract layout-png seq-flow sim-all rx-long selftest-sweep selftest-corners blocks crossed model-params model-sweep plots clean
+.PHONY: rx test unit signoff layout extract layout-png seq-flow sim-all rx-long wake-backup selftest-sweep selftest-corners blocks crossed model-params model-sweep plots clean
 
 # MAIN JOB
 rx: extract
@@ -58,6 +58,15 @@ selftest-sweep:
 selftest-corners: extract
 	$(SIM) selftest --corner slow -j 3 --out build/selftest-slow
 	$(SIM) selftest --corner fast -j 3 --out build/selftest-fast
+
+# The receive run with the release detector held off (tests/cases/detector_off.patch on a
+# copy in build/backup), so that the watchdog alone ends the RT bypass, at tt, slow and fast.
+wake-backup:
+	rm -rf build/backup && mkdir -p build/backup
+	git ls-files -z | xargs -0 cp --parents -t build/backup
+	cd build/backup && patch -p1 < tests/cases/detector_off.patch && $(MAKE) extract
+	cd build/backup && signoff sim $(CONFIG) rx --corner tt,slow,fast -j 3 --out build/rx
+	grep -h "wake_" build/backup/build/rx/spec/table.md
 
 # The block benches in benches/blocks at typical.
 blocks: extract

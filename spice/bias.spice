@@ -93,10 +93,13 @@ xq6  rdy  dlb  VDD  VDD sg13_lv_pmos w=0.5u l=2u         ; latch, weaker than th
 xd6  rdy  PDI  VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; not ready in power-down
 xd10 rdya PDB  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u      ; defines the mirror in power-down
 
-* watchdog, releases the bypass after about 300 ns even if the detector never trips
-xpt  nt1 vbp VDD VDD sg13_lv_pmos w=1u l=1u              ; a quarter unit of current
-xpts dly PDI nt1 VDD sg13_lv_pmos w=1u l=0.13u
-xct  dly VSS cap_cmim w=25u l=25u                        ; 0.94p
+* watchdog, releases the bypass should the detector never trip. An rppd and MIM time
+* constant holds it within about 30 % over corners (the NOR fell 195, 241 and 313 ns
+* after release at fast, tt and slow), where the current-starved ramp it replaces spread
+* from 220 to 470 ns and missed wake_tone at slow.
+xpts nt1 PDI VDD VDD sg13_lv_pmos w=1u l=0.13u           ; off in power-down, no standing current
+xrw  nt1 dly VSS rppd w=0.5u l=310u                      ; 161k
+xct  dly VSS cap_cmim w=36.5u l=36.5u                    ; 2p, later than the detector at every corner
 xd11 dly PDI VSS VSS sg13_lv_nmos w=1u l=0.13u           ; watchdog restarts in power-down
 
 * release delay, NOR of ready and watchdog into an rppd and MIM delay, which holds within

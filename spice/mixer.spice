@@ -1,7 +1,7 @@
 .subckt mixer RF D0 D90 D180 D270 VGB INIP INQP ININ INQN VSS
 
 * SWITCHES
-xm0 RF G0 INIP VSS sg13_lv_nmos w=20u l=0.13u ng=10   ; 2 um fingers, Ron 64 ohm at slow
+xm0 RF G0 INIP VSS sg13_lv_nmos w=20u l=0.13u ng=10   ; 2 um fingers, Ron 84 ohm at slow
 xm90 RF G90 INQP VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xm180 RF G180 ININ VSS sg13_lv_nmos w=20u l=0.13u ng=10
 xm270 RF G270 INQN VSS sg13_lv_nmos w=20u l=0.13u ng=10
@@ -9,7 +9,8 @@ xm270 RF G270 INQN VSS sg13_lv_nmos w=20u l=0.13u ng=10
 * GATE COUPLING
 * Cc is about 4x the on-state gate (32 fF) rather than 8x. The gate is only 19 fF over most of
 * its swing and the driver overshoots its rails, so 8x put the Vgs peak at 1.28 V at fast.
-* 120 fF gives 1.0 V on-state at slow and keeps peaks below 1.2 V at every corner.
+* With VGB and VCM from the bias block, 120 fF gives an on-state Vgs of 0.91, 1.02 and
+* 1.12 V and peaks of 1.02, 1.09 and 1.19 V at slow, tt and fast (mixer_tb).
 * Top plate on the gate, so the bottom-plate parasitic loads the driver instead of the gate.
 xc0 G0 D0 cap_cmim w=8.94u l=8.94u   ; 120 fF
 xc90 G90 D90 cap_cmim w=8.94u l=8.94u

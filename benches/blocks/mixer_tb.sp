@@ -1,14 +1,9 @@
 mixer block bench: four LO drivers into the mixer, gate levels, switch stress, Ron, phase gap, driver power
 
-* vcm is the VCM of the bias block at tt (0.47 V at slow). The deck sets it after signoff's
-* parameters, so change it here to run another corner.
-.param vcm=0.42 vgb='vcm+0.3'
-
 .option method=gear reltol=1e-4
 
-* SUPPLY AND ENABLE
+* SUPPLY
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
 vdd0 vdd vdd0 0   ; ammeters, one a phase
 vdd90 vdd vdd90 0
 vdd180 vdd vdd180 0
@@ -32,14 +27,23 @@ xdrv180 lo180 en d180 vdd180 0 lodrv
 xdrv270 lo270 en d270 vdd270 0 lodrv
 xmix rf d0 d90 d180 d270 vgb inip inqp inin inqn 0 mixer
 
-* VGB
-* Stands in for the VGB output of the bias block.
-vvgb vgbs 0 {vgb}
-rvgb vgbs vgb 10k
-cvgb vgb 0 2p
+* BIAS
+* The bias block gives VGB, VCM and the drivers' enable at this corner. The CM sense inputs
+* sit at VCM, as in a settled channel, and VPRE carries the two channels' header gates.
+vpd pd 0 0
+vtm tm 0 0
+xbias vdd 0 pd tm vcm vpre vgb en ten pdb pdi byp cms cms bias
+cvpre vpre 0 0.3p
+cwvgb vgb 0 30f
+
+* The Ron and capacitance runs below hold the gates through VGB with this source, which the
+* transient leaves open.
+vvgb vgbs 0 0
+rvgb vgbs vgb 1e12
 
 * TIA INPUTS AT VCM
-vcm cms 0 {vcm}
+* The TIAs' loops hold their inputs at the bias block's VCM.
+ecm cms 0 vcm 0 1
 rip cms inip 100
 rqp cms inqp 100
 rin cms inin 100
@@ -56,7 +60,7 @@ irf 0 rf dc 0   ; zero in the transient, drives the Ron check afterwards
 
 .control
 set num_threads=1
-save v(vdd) v(vgb) v(d0) v(rf) v(inip) v(inqp) v(inin) v(inqn)
+save v(vdd) v(vgb) v(vcm) v(d0) v(rf) v(inip) v(inqp) v(inin) v(inqn)
 save v(xmix.g0) v(xmix.g90) v(xmix.g180) v(xmix.g270)
 save i(vdd0) i(vdd90) i(vdd180) i(vdd270)
 
@@ -193,7 +197,9 @@ let pphase = vsupply * (idd0 + idd90 + idd180 + idd270) / 4
 
 * TRANSIENT RESULTS
 echo
-echo "gate of switch 0 (V): on $&vgon  off $&vgoff  peak $&vgpeak  minimum $&vgmin  VGB $&vgbias"
+let vcmbias = -1
+meas tran vcmbias avg v(vcm) from=98n to=100n
+echo "gate of switch 0 (V): on $&vgon  off $&vgoff  peak $&vgpeak  minimum $&vgmin  VGB $&vgbias  VCM $&vcmbias"
 echo "on Vgs $&vgson V, off Vgs $&vgsoff V, worst Vgs $&vgsworst V, worst Vgd $&vgdworst V"
 echo "smallest gap between phases $&gapmin s, on-time $&ton s"
 echo "driver 10-90 rise $&trise s, fall $&tfall s, power $&pphase W a phase"
@@ -206,6 +212,7 @@ set vgoffhold = "$&vgoff"
 * RON
 * Every gate held at the on level through VGB, 100 uA in each switch
 alter vvgb dc = $vgonhold
+alter rvgb = 1
 alter irf dc = 400u
 op
 let ids0 = @n.xmix.xm0.nsg13_lv_nmos[ids]

@@ -61,11 +61,13 @@ selftest-corners: extract
 
 # The receive run with the release detector held off (tests/cases/detector_off.patch on a
 # copy in build/backup), so that the watchdog alone ends the RT bypass, at tt, slow and fast.
+# It runs to 1 us, so that the settled window of the last 300 ns starts after the bypass
+# opens at slow.
 wake-backup:
 	rm -rf build/backup && mkdir -p build/backup
 	git ls-files -z | xargs -0 cp --parents -t build/backup
 	cd build/backup && patch -p1 < tests/cases/detector_off.patch && $(MAKE) extract
-	cd build/backup && signoff sim $(CONFIG) rx --corner tt,slow,fast -j 3 --out build/rx
+	cd build/backup && signoff sim $(CONFIG) rx --corner tt,slow,fast --at tstop=1u -j 3 --out build/rx
 	grep -h "wake_" build/backup/build/rx/spec/table.md
 
 # The block benches in benches/blocks at typical.

@@ -42,20 +42,40 @@ cadc4 outqn 0 0.5p
 set num_threads=1
 * With the LO running, the LO sources return charge into VDD through the drivers' LO
 * inputs, so the net supply current can fall below the static leakage. The figure is the
-* larger of the two, the worst the supply can see in power-down.
+* larger of the two, the worst the supply can see in power-down. With the LO running the
+* current drifts by about 5 % over the first 40 ns after the LO starts, so it is averaged
+* over the 40 LO periods from 30 to 50 ns. The change from the first half of that window
+* to the second is printed as its drift.
 save vdd#branch iref
 set worst = -1e9
 foreach run 1 0
   alterparam lorun=$run
   reset
-  tran 5p 20n
-  * average over the last 10 ns, twenty LO periods
-  * a failed measure keeps its old value, so it starts from one that fails the row
+  if $run = 1
+    tran 5p 50n
+    let from = 30e-9
+  else
+    tran 5p 20n
+    let from = 10e-9
+  end
+  let to = time[length(time)-1]
+  * a failed measure keeps its old value, so each starts from one that fails the row
   let iavg = -1
-  meas tran iavg avg i(vdd) from=10n to=20n
-  meas tran vref avg v(iref) from=10n to=20n
+  let iearly = -1
+  let ilate = -1
+  meas tran iavg avg i(vdd) from=$&from to=$&to
+  meas tran vref avg v(iref) from=$&from to=$&to
+  let mid = (from + to)/2
+  meas tran iearly avg i(vdd) from=$&from to=$&mid
+  meas tran ilate avg i(vdd) from=$&mid to=$&to
   let iua = -iavg*1e6
-  echo "LO running $run: supply current $&iua uA, IREF pin at $&vref V"
+  let drift = (ilate-iearly)*1e6
+  echo "LO running $run: supply current $&iua uA, IREF pin at $&vref V, drift $&drift uA between the two halves"
+  if $run = 1
+    echo "ipd_lo_running_ua = $&iua"
+  else
+    echo "ipd_lo_low_ua = $&iua"
+  end
   if iua gt $worst
     set worst = $&iua
   end

@@ -3,6 +3,8 @@ cowbiq whole-circuit receive: power-down release, then a tone 10 MHz above the L
 
 .param trel=50n
 .param irf=10u
+.param tstop=0.65u
+.csparam tstop={tstop}
 
 vdd  vdd  0 {vdd}
 vpd  pd   0 pwl(0 {vdd} {trel} {vdd} {trel+0.1n} 0)
@@ -44,7 +46,7 @@ cadc4 outqn 0 0.5p
 .control
 set num_threads=1
 save outip outin outqp outqn vdd vdd#branch
-tran 50p 0.65u
+tran 50p $&tstop
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

@@ -274,7 +274,10 @@ and Q with +It and then I and Q with -It. A sample reads inside when CMPLO = 1 a
 CMPHI = 0. TDONE rises with the fourth sample, and TPASS with it only if all four read
 inside. INJEN falls on the same edge, and QSEL and INJNEG return low. TMODE, TDONE and
 TPASS then hold until TEST falls. TEST low at any time returns the sequencer to idle and
-clears every output, so each rise of TEST starts a fresh run.
+clears every output, so each rise of TEST starts a fresh run. TEST must stay low for at
+least 60 ns, one clock period with the first synchroniser stage's setup and hold, to be
+seen; a shorter low pulse that falls between two rising edges (20 ns, say) is missed and
+the run goes on. An unknown TEST in simulation holds the sequencer idle.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -316,8 +319,13 @@ each corner, with that corner's Liberty and the committed SDC, and prints the fi
 Its work folder is its argument, else `$SIGNOFF_DIR/flow` under signoff, else `build/flow`.
 The bench `seq_flow` of `signoff/cowbiq.toml` runs it.
 
-- The clock is 50 ns. Every input and output has 10 ns of delay against it, and the
-  asynchronous inputs are given one too although only synchronisers see them.
+- The clock is 50 ns, with 0.5 ns of uncertainty for setup and 0.1 ns for hold. Every
+  output has 10 ns of output delay and drives 20 fF, and every input has a 0.2 ns
+  transition. The maximum fanout is 8.
+- RSTN, TEST, CMPHI and CMPLO are asynchronous. Each reaches only the first stage of its
+  synchroniser (RSTN the reset synchroniser's clear pins), so none has an input delay
+  against the clock. Each has a maximum delay of 2 ns from its pin instead, and no hold
+  check, which keeps every endpoint constrained.
 - The SDC derates every delay by 5 % early and late. The flow repairs at slow and fast
   (CORNERS) with a hold margin of 0.1 ns.
 - The core is sized for 30 % utilisation (4,801 um2 of core in 11,214 um2 of die).
@@ -326,12 +334,20 @@ The bench `seq_flow` of `signoff/cowbiq.toml` runs it.
   The clock tree meets the fanout limit of 8 without CTS_CLUSTER_SIZE (largest clock
   fanout 6).
 
+`flow/figures.py` reads the route report and both timing logs and prints the worst of the
+two corners. The unconstrained endpoints come from `check_setup`. Slew and capacitance
+violations are OpenSTA's counts, and the fanout violations are counted from the routed
+database against the SDC's limit, because OpenSTA's own fanout count crashes in the
+installed OpenROAD.
+
 | Figure | Limit | Result |
 |---|---|---|
 | Detailed-route violations | 0 | 0 |
-| Worst setup slack, slow and fast (ns) | at least 0 | 39.14 (slow, flop to output port) |
-| Worst hold slack, slow and fast (ns) | at least 0 | 0.115 (fast, between synchroniser stages) |
-| Cells | | 92, of which 21 flip-flops (1,684 um2) |
+| Worst setup slack, slow and fast (ns) | at least 0 | 1.458 (fast, TEST pin to its synchroniser, 2 ns maximum delay) |
+| Worst hold slack, slow and fast (ns) | at least 0 | 0.110 (slow, between synchroniser stages) |
+| Unconstrained endpoints | 0 | 0 |
+| Slew, capacitance and fanout violations | 0 each | 0, 0 and 0 (largest fanout 8) |
+| Cells | | 102, of which 21 flip-flops |
 
 These come from `bash flow/seq.sh` on a fresh clone with an empty HOME (149 s of wall
 time on eight threads) and again from `signoff sim signoff/cowbiq.toml seq_flow`, which

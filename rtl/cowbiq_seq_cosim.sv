@@ -1,7 +1,7 @@
-// Sequencer as seen by the selftest bench through ngspice's d_cosim.
+// Test-mode sequencer with one input and one output vector, for ngspice's d_cosim.
 `timescale 1ns/1ps
 
-module selftest_seq (
+module cowbiq_seq_cosim (
   input  logic [4:0] in,   // CLK, RSTN, TEST, CMPHI, CMPLO
   output logic [5:0] out   // TMODE, INJEN, INJNEG, QSEL, TDONE, TPASS
 );

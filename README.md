@@ -231,6 +231,12 @@ kept in `doc/design_review.rst`.
 
 ## Interface
 
+The macro that an integrator instantiates is `cowbiq` in `spice/cowbiq.spice`: the analog
+core `cowbiq_core` with the test-mode sequencer, which ngspice runs in Icarus through
+d_cosim. The testbench compiles the sequencer into its run folder first
+(`iverilog -g2012 -o cowbiq_seq.vvp rtl/cowbiq_seq.sv rtl/cowbiq_seq_cosim.sv`), and
+d_cosim does not survive an ngspice reset, so a deck runs one transient with it.
+
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V, 1.08 to 1.32 V |
@@ -238,9 +244,13 @@ kept in `doc/design_review.rst`.
 | LO0, LO90, LO180, LO270 | input | 2.0 GHz, 25 % duty, non-overlapping, CMOS levels |
 | IREF | input | 10 uA sunk to VSS by the macro, in power-down too |
 | PD | input | power-down, high is off |
-| TMODE, INJEN, INJNEG, QSEL | input | test mode, injector on, negative test current, Q channel to the window |
+| TEST, CLK, RSTN | input | self-test request, 20 MHz test clock, reset of the sequencer |
 | OUTIP, OUTIN, OUTQP, OUTQN | output | baseband outputs at VCM, each for a 500 fF ADC load, from Ro (2.15 kOhm) with Co (0.85 pF) |
-| CMPHI, CMPLO | output | window comparators |
+| TDONE, TPASS | output | self-test done and its result |
+
+`cowbiq_core` has the same analog ports, with TMODE, INJEN, INJNEG and QSEL as inputs and
+CMPHI and CMPLO as outputs in place of the sequencer's pins, for benches that drive test
+mode themselves.
 
 Each output is a passive source, Ro with Co behind the TIA, so a sampler that starts its
 track phase from unrelated charge kicks the output by up to 37 % of the step, which

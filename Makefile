@@ -75,8 +75,11 @@ crossed: extract
 # MODEL
 # The model bench at the three corners; its parameter files are committed in model/params
 # for the sequencer bench, which runs without a simulator.
+# A missed row (model_params is missed whenever the design has moved) still leaves the
+# fits, but only a bench that ran to its end writes cowbiq_params.txt.
 model-params: extract
-	$(SIM) model --corner tt,slow,fast -j 3 --out build/model
+	rm -rf build/model
+	$(SIM) model --corner tt,slow,fast -j 3 --out build/model || echo "model-params: a row was missed, see above"
 	for corner in tt slow fast; do \
 	  cp build/model/spec/model/$$corner/cowbiq_params.txt model/params/$$corner.txt || exit 1; \
 	done

@@ -288,13 +288,33 @@ def measure_common_mode(run):
     return figures
 
 
+def channel_envelope(run, values, fit):
+    """Amplitude of one channel's tone at its own settled phase, over a sliding quarter period.
+    Each estimate sits at the centroid of its window's weights, which keeps it within about
+    2 ns of a rising amplitude; the window centre would put it up to 6 ns out."""
+    offset, _, phase = fit
+    width = max(2, round(0.25 / run.tone / run.step))
+    carrier = np.cos(2 * math.pi * run.tone * run.grid + phase)
+    weight = moving_average(carrier ** 2, width)
+    level = moving_average((values - offset) * carrier, width) / weight
+    since = run.grid - run.grid[0]
+    times = run.grid[0] + moving_average(since * carrier ** 2, width) / weight
+    return np.maximum.accumulate(times), level
+
+
 def measure_tone_wake(run):
     run.check_amplitudes()
-    envelope = np.hypot(run.i_diff - run.fit_i[0], run.q_diff - run.fit_q[0])
-    level = run.smooth(envelope)
-    settled = float(np.mean(level[run.smooth_settled]))
     ratio = 10 ** (TONE_BAND_DB / 20)
-    return {"wake_tone_ns": run.wake(level, settled / ratio, settled * ratio, "the tone envelope")}
+    figures = {}
+    for label, values, fit in (("i", run.i_diff, run.fit_i), ("q", run.q_diff, run.fit_q)):
+        times, level = channel_envelope(run, values, fit)
+        settled = fit[1]
+        entry = band_entry(times, level, settled / ratio, settled * ratio)
+        if entry is None:
+            raise BenchError(f"the {label.upper()} tone is still outside its band at the end of the run")
+        figures[f"wake_tone_{label}_ns"] = max(0.0, entry - run.release) * 1e9
+    figures["wake_tone_ns"] = max(figures["wake_tone_i_ns"], figures["wake_tone_q_ns"])
+    return figures
 
 
 def measure_power(run):
@@ -310,7 +330,8 @@ def measure_power(run):
 # MAIN
 
 ORDER = ("zconv_db", "irr_db", "wake_cm_ns", "wake_tone_ns", "power_mw",
-         "amp_i_mv", "amp_q_mv", "phase_err_deg", "cm_i_mv", "cm_q_mv")
+         "amp_i_mv", "amp_q_mv", "phase_err_deg", "cm_i_mv", "cm_q_mv",
+         "wake_tone_i_ns", "wake_tone_q_ns")
 
 
 def positive_ns(word):

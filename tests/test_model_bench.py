@@ -133,19 +133,117 @@ class Fit(unittest.TestCase):
 
 class Parameters(unittest.TestCase):
     def test_written_file_has_every_name_once(self):
-        names = ["vcm", "vpd", "conv", "k_re", "k_im", "p1_re", "p1_im", "p2_re", "p2_im", "fp",
-                 "wake_hold", "wake_tau", "ipd", "iact", "itest", "it", "zt_test_i", "zt_test_q",
-                 "test_tau", "edge_lo", "edge_hi", "cmp_delay"]
-        values = {name: float(i + 1) for i, name in enumerate(names)}
+        values = {name: float(i + 1) for i, name in enumerate(mb.NAMES)}
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "p.txt")
             mb.write_parameters(path, values, "tt")
             with open(path) as handle:
                 lines = [line.split() for line in handle if not line.startswith("#")]
-        self.assertEqual([line[0] for line in lines], names)
-        self.assertEqual([float(line[1]) for line in lines], [values[n] for n in names])
+            self.assertEqual(mb.read_parameters(path), values)
+        self.assertEqual([line[0] for line in lines], mb.NAMES)
+        self.assertEqual([float(line[1]) for line in lines], [values[n] for n in mb.NAMES])
         with self.assertRaises(KeyError):
             mb.write_parameters(os.devnull, {"vcm": 1.0}, "tt")
+
+    def test_read_refuses_bad_files(self):
+        with self.assertRaises(mb.BenchError):
+            mb.read_parameters("/nonexistent/tt.txt")
+        with tempfile.TemporaryDirectory() as folder:
+            for text in ("vcm 0.4 0.5\n", "vcm x\n", "vcm nan\n", "vcm 0.4\nvcm 0.4\n"):
+                path = write(folder, "p.txt", text)
+                with self.assertRaises(mb.BenchError, msg=text):
+                    mb.read_parameters(path)
+            path = write(folder, "p.txt", "# note\n\nvcm 0.4  # V\n")
+            self.assertEqual(mb.read_parameters(path), {"vcm": 0.4})
+
+
+class Difference(unittest.TestCase):
+    def setUp(self):
+        self.committed = {"vcm": 0.4, "vpd": 1e-6, "conv_i": 0.2, "k_re": -7000.0, "k_im": 1000.0,
+                          "ipd": 4e-8, "iact": 2.7e-3}
+
+    def test_same_is_zero(self):
+        self.assertEqual(mb.params_difference(self.committed, dict(self.committed))[0], 0.0)
+
+    def test_largest_in_either_order(self):
+        fresh = dict(self.committed, conv_i=0.204, vcm=0.401)
+        self.assertAlmostEqual(mb.params_difference(self.committed, fresh)[0], 100 * 0.004 / 0.204)
+        self.assertEqual(mb.params_difference(self.committed, fresh)[1], "conv_i")
+        self.assertEqual(mb.params_difference(fresh, self.committed)[1], "conv_i")
+        fresh = dict(self.committed, conv_i=0.2002, vcm=0.41)
+        self.assertEqual(mb.params_difference(self.committed, fresh)[1], "vcm")
+
+    def test_values_near_zero_against_their_group(self):
+        # vpd doubling is 1 uV against a 0.4 V common mode; k_im against |k|
+        fresh = dict(self.committed, vpd=2e-6)
+        self.assertAlmostEqual(mb.params_difference(self.committed, fresh)[0], 100 * 1e-6 / 0.4)
+        fresh = dict(self.committed, k_im=1100.0)
+        expected = 100 * 100 / math.hypot(7000, 1100)
+        self.assertAlmostEqual(mb.params_difference(self.committed, fresh)[0], expected)
+
+    def test_a_name_on_one_side_only(self):
+        fresh = dict(self.committed)
+        del fresh["conv_i"]
+        self.assertEqual(mb.params_difference(self.committed, fresh), (100.0, "conv_i"))
+        self.assertEqual(mb.params_difference(fresh, self.committed), (100.0, "conv_i"))
+
+
+class Swing(unittest.TestCase):
+    """Compression made by the model's own output limit, then fitted back."""
+
+    def setUp(self):
+        self.vcm, self.gain = 0.42, 1700.0
+        self.truth = (0.9, 0.07, 4.0)
+        self.levels = np.array(mb.SWING_LEVELS)
+        self.zt, self.high, self.low = mb.stage(self.levels, self.gain, self.vcm, *self.truth)
+        self.zt = self.zt + 20 * math.log10(self.gain) - self.zt[0]
+
+    def test_stage_is_linear_when_small(self):
+        zt, high, low = mb.stage(np.array([1e-6]), self.gain, self.vcm, *self.truth)
+        self.assertAlmostEqual(zt[0], 20 * math.log10(self.gain), places=4)
+        self.assertAlmostEqual(high[0] - self.vcm, self.gain * 1e-6 / 2, places=6)
+
+    def test_stage_flattens_at_the_limits(self):
+        zt, high, low = mb.stage(np.array([1.0]), self.gain, self.vcm, *self.truth)
+        self.assertLess(high[0], 0.9)
+        self.assertGreater(high[0], 0.89)
+        self.assertGreater(low[0], 0.07)
+        self.assertLess(low[0], 0.08)
+
+    def test_fit_recovers_the_limits(self):
+        swing_hi, swing_lo, knee = mb.fit_swing(self.levels, self.zt, self.high, self.low, self.vcm, 1.2)
+        self.assertAlmostEqual(swing_hi, 0.9, delta=0.01)
+        self.assertAlmostEqual(swing_lo, 0.07, delta=0.01)
+        self.assertAlmostEqual(knee, 4.0, delta=0.3)
+
+    def test_fit_refuses_outputs_that_miss_vcm(self):
+        with self.assertRaises(mb.BenchError):
+            mb.fit_swing(self.levels, self.zt, self.high, self.high, self.vcm, 1.2)
+
+    def test_levels_of_a_run(self):
+        t = np.arange(0, len(mb.SWING_LEVELS) * mb.SWING_HOLD, 0.1e-9)
+        index = np.minimum((t / mb.SWING_HOLD).astype(int), len(mb.SWING_LEVELS) - 1)
+        level = self.levels[index]
+        amplitude = 1000.0 * level * np.where(index >= 4, 0.5, 1.0)
+        tone = amplitude * np.cos(2 * np.pi * 10e6 * t)
+        data = np.column_stack([t, 0.4 + tone / 2, 0.4 - tone / 2, 0.4 + tone / 2, 0.4 - tone / 2, level])
+        levels, zt, high, low = mb.swing_levels(data)
+        self.assertAlmostEqual(zt[0], 60.0, places=2)
+        self.assertAlmostEqual(zt[5], 60.0 - 20 * math.log10(2), places=2)
+        self.assertAlmostEqual(high[1], 0.4 + 0.05, places=3)
+        self.assertAlmostEqual(low[1], 0.4 - 0.05, places=3)
+        data[:, 5] *= 1.01
+        with self.assertRaises(mb.BenchError):
+            mb.swing_levels(data)
+
+
+class Release(unittest.TestCase):
+    def test_bypass_release_time(self):
+        t = np.linspace(0, 400e-9, 4001)
+        byp = np.where(t < 177e-9, 1.2, 0.0)
+        self.assertAlmostEqual(mb.bypass_release(t, byp, 1.2, 20e-9) * 1e9, 157.0, delta=0.1)
+        with self.assertRaises(mb.BenchError):
+            mb.bypass_release(t, np.full_like(t, 1.2), 1.2, 20e-9)
 
 
 if __name__ == "__main__":

@@ -24,14 +24,32 @@ cadc4 outqn 0 0.5p
 .include benches/onstate.inc
 .param srcon=0
 
+* LNTA COUPLING CHARGE
+* The LNTA's 10 pF at RF leaves power-down empty and charges to VCM through its 2k, from
+* each input in turn while the LO runs. A quarter of it at each input (2.5 pF behind 8k)
+* carries the same charge with the same 20 ns. rfcharge=0 leaves it out.
+.param rfcharge=1
+rq0 inip nq0 8k
+cq0 nq0 0 {2.5p*rfcharge+1a}
+rq1 inqp nq1 8k
+cq1 nq1 0 {2.5p*rfcharge+1a}
+rq2 inin nq2 8k
+cq2 nq2 0 {2.5p*rfcharge+1a}
+rq3 inqn nq3 8k
+cq3 nq3 0 {2.5p*rfcharge+1a}
+
 .option method=gear
 .control
 set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-save outip outin outqp outqn vdd#branch
+save outip outin outqp outqn vdd#branch xdut.byp
 tran 1n 520n
-wrdata release.dat v(outip) v(outin) v(outqp) v(outqn) i(vdd)
+wrdata release.dat v(outip) v(outin) v(outqp) v(outqn) i(vdd) v(xdut.byp)
+alterparam rfcharge=0
+reset
+tran 1n 520n
+wrdata release_open.dat v(outip) v(outin) v(outqp) v(outqn) i(vdd) v(xdut.byp)
 .endc
 .end

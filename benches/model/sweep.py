@@ -36,11 +36,10 @@ def ac_curve(folder, name, conv):
 
 
 def read_conv(params):
-    for line in open(params):
-        words = line.split()
-        if words and words[0] == "conv":
-            return float(words[1])
-    raise mb.BenchError(f"{params}: no conv")
+    conv = mb.read_parameters(params).get("conv_i")
+    if conv is None:
+        raise mb.BenchError(f"{params}: no conv_i")
+    return conv
 
 
 def main():

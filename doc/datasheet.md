@@ -100,8 +100,11 @@ samples, each referred to its corner's test-mode transimpedance.
 | Image rejection over mismatch, on-state equivalent (dB) | at least 30 | 45.2 worst of 20 | | | match, extracted TIA |
 | Receive-mode output offset, worst of 20 samples (mV) | at most 10 | 6.55 | | | match, extracted TIA |
 | Test-mode offset at the window, worst of 20 samples (mV) | at most 6 | 2.15 | | | match, extracted TIA |
-| Model against transistors, conversion transimpedance (dB) | at most 1 | 0.05 | 0.14 | 0.25 | model |
-| Model and transistors agree on the sideband | 1 | 1 | 1 | 1 | model |
+| Model against transistors, conversion transimpedance (dB) | at most 1 | 0.06 | 0.16 | 0.24 | model, signoff sim (see Real-number model) |
+| Model and transistors agree on the sideband | 1 | 1 | 1 | 1 | model, signoff sim |
+| Model against transistors, wake_tone (ns) | at most 20 | 0.0 | 11.2 | 2.8 | model, signoff sim |
+| Model against transistors, compression to 1 mA of RF (dB) | at most 0.5 | 0.09 | 0.06 | 0.10 | model, signoff sim |
+| Committed model parameters against the fresh fit (%) | at most 1 | 3e-07 | 3e-07 | 4e-07 | model, signoff sim |
 | Sequencer bench failures, and unknown outputs in reset | 0 | 0 and 0 | | | seq_tb, model parameters of all three corners |
 | Sequencer route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 39.14, 0.115 | | | seq_flow, slow and fast with 5 % derate |
 
@@ -179,31 +182,31 @@ within 1 dB of its final amplitude after wake_tone (performance table, and
 `doc/wake_up.png`). The wake-up assumes an LNTA whose coupling capacitor at RF charges
 through its output resistance in about 20 ns.
 
-The model holds its outputs at the power-down level for wake_hold after PD falls and then
-moves the common mode to VCM with time constant wake_tau. Both come from a release of the
-baseband alone, with the mixer open (`benches/model/release.sp`): 48, 66 and 31 ns of hold
-and 15, 14 and 12 ns of time constant at tt, slow and fast, which put the model's common
-mode within 10 mV at 106, 120 and 77 ns.
+The model holds its common mode at the power-down level for wake_hold after PD falls and
+then moves it to VCM with time constant wake_tau. Its filter stays at rest until
+bypass_time, where the RT bypass opens. The model bench takes all three from a release of
+the baseband alone with the LNTA's coupling charge at its inputs: 48, 66 and 32 ns of hold,
+14, 15 and 11 ns of time constant and a bypass release at 157, 216 and 119 ns at tt, slow and
+fast, against 157, 216 and 118 ns on the whole circuit. The model's tone is then within
+1 dB of its final amplitude 186, 253 and 139 ns after PD falls, against 186, 242 and 136 ns
+on transistors, both read by the receive bench's wake routine (model bench, Real-number
+model below).
 
 ## Real-number model
 
-`model/cowbiq.sv` (module `cowbiq`) is a real-number model of the analog core for chip
-simulation, in SystemVerilog that Icarus 13 runs with `-g2012`. Its RF input is the complex
-envelope of the RF current about the LO (`rf_re`, `rf_im`, amperes). Its outputs are the four
-baseband voltages, CMPHI and CMPLO, and the supply current `idd`. Control inputs are PD,
-TMODE, INJEN, INJNEG, QSEL and `iref_ok` (the reference is present).
-
-The model reads its parameters from a text file given by `+cowbiq_params=FILE` (default
-`cowbiq_params.txt`, or the parameter PARAMS). `model/params/tt.txt`, `slow.txt` and
-`fast.txt` are made by `make model-params` from the model bench at each corner, and must not
-be edited. A missing, unknown, repeated or garbled parameter stops the simulation. It steps
-at a fixed interval (parameter STEP, 0.1 ns by default; 1 ns is enough for the self-test).
+`model/cowbiq.sv` holds a real-number model of the analog core for chip simulation, in
+SystemVerilog that Icarus 13 runs with `-g2012`. Module `cowbiq` is the model itself, and
+`cowbiq_macro` wraps it under the macro's own pin names. The RF input is the complex
+envelope of the RF current about the LO, in amperes, and the outputs are the four baseband
+voltages, the two window comparators and the supply current. The model steps at a fixed
+interval (parameter STEP, 0.1 ns by default; 1 ns is enough for the self-test).
 
 ```
-cowbiq #(.STEP(1.0)) u_rx (
-  .rf_re(rf_re), .rf_im(rf_im), .pd(pd), .tmode(tmode), .injen(injen), .injneg(injneg),
-  .qsel(qsel), .iref_ok(1'b1), .outip(outip), .outin(outin), .outqp(outqp), .outqn(outqn),
-  .cmphi(cmphi), .cmplo(cmplo), .idd(idd));
+cowbiq_macro #(.STEP(1.0)) u_rx (
+  .RF_RE(rf_re), .RF_IM(rf_im), .LO0(lo0), .LO90(lo90), .LO180(lo180), .LO270(lo270),
+  .IREF(iref), .PD(pd), .TMODE(tmode), .INJEN(injen), .INJNEG(injneg), .QSEL(qsel),
+  .OUTIP(outip), .OUTIN(outin), .OUTQP(outqp), .OUTQN(outqn),
+  .CMPHI(cmphi), .CMPLO(cmplo), .IDD(idd));
 ```
 
 ```
@@ -211,61 +214,161 @@ iverilog -g2012 -o chip.vvp model/cowbiq.sv rtl/cowbiq_seq.sv chip_tb.sv
 vvp chip.vvp +cowbiq_params=model/params/slow.txt
 ```
 
-`model/tone_tb.sv` is a small example: it applies a tone at one sideband and prints the
-transimpedance of I and Q and the phase of Q against I.
+### Pins of cowbiq_macro
+
+| Pin | Direction | Type | Description |
+|---|---|---|---|
+| RF_RE, RF_IM | input | real | envelope of the RF current about the LO (A), I = Re and Q = -Im of the filtered envelope |
+| LO0, LO90, LO180, LO270 | input | logic | the mixer converts only while each phase has risen within the last LO_TIMEOUT |
+| IREF | input | real | reference current (A); the test current and both window edges scale with IREF / IREF_NOM, and below half of IREF_NOM the injector and window are dead |
+| PD | input | logic | power-down, high or unknown is off |
+| TMODE, INJEN, INJNEG, QSEL | input | logic | test mode, injector on, negative test current, Q channel to the window |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | real | baseband outputs (V), with the ADC load in place |
+| CMPHI, CMPLO | output | logic | window comparators |
+| IDD | output | real | supply current (A) |
+
+| Parameter | Default | Description |
+|---|---|---|
+| PARAMS | `cowbiq_params.txt` | parameter file, unless `+cowbiq_params=FILE` is given |
+| STEP | 0.1 | time step (ns) |
+| LO_IDEAL | 0 | 1 takes the LO as running and leaves its pins unread, for a simulation without a 2 GHz clock |
+| LO_TIMEOUT | 2.0 | time without an LO edge before the mixer stops (ns) |
+| IREF_NOM | 10e-6 | IREF at which the parameters were made (A) |
+
+Module `cowbiq` has the older lower-case ports (`rf_re`, `rf_im`, `pd`, `tmode`, `injen`,
+`injneg`, `qsel`, `iref_ok`, `outip` to `outqn`, `cmphi`, `cmplo`, `idd`), no LO pins and a
+logic `iref_ok` in place of IREF. The sequencer's testbench uses it directly.
+
+### Behaviour
 
 | Behaviour | Equations and parameters |
 |---|---|
-| Receive | y = conv k p1 p2 / ((s - p1)(s - p2)) / (1 + s/(2 pi fp)) e, I = Re y, Q = -Im y, each pole a first-order section exact for a held input |
-| Outputs | OUTIP = cm + I/2, OUTIN = cm - I/2, likewise Q |
-| Power-down | outputs at vpd, comparators low, idd = ipd, filter cleared |
-| Wake-up | outputs held at vpd for wake_hold after PD falls, then the CM moves to vcm with time constant wake_tau; the filter starts from rest |
-| Test mode | mixer open; I = -s it zt_test_i, s = +1 or -1 with INJNEG, first order with test_tau |
-| Window | d = (QSEL ? Q : I) times (INJNEG ? 1 : -1), CMPLO = d > edge_lo, CMPHI = d > edge_hi, delayed by cmp_delay, both low unless TMODE, PD low and iref_ok |
-| Supply | ipd, iact (receiving and during the wake hold), itest |
+| Receive | y = k p1 p2 / ((s - p1)(s - p2)) / (1 + s/(2 pi fp)) e, I = conv_i Re y, Q = -conv_q Im y, each pole a first-order section exact for a held input |
+| Outputs | OUTIP = cm + L(I/2), OUTIN = cm + L(-I/2), likewise Q, then held between 0 and vdd |
+| Output limit | L(v) = v / (1 + abs(v/r)^knee)^(1/knee), with r = swing_hi - cm above cm and cm - swing_lo below |
+| Power-down | outputs at vpd, comparators low, idd = ipd, filter and test path cleared |
+| Wake-up, common mode | cm held at vpd for wake_hold after PD falls, then moves to vcm with time constant wake_tau |
+| Wake-up, signal | filter and test path held at rest for bypass_time after PD falls, then running from rest |
+| Test mode | mixer open; I = -s it zt_test_i (IREF / IREF_NOM), s = +1 or -1 with INJNEG, first order with test_tau; likewise Q with zt_test_q |
+| Window | d = (QSEL ? Q : I) times (INJNEG ? 1 : -1), taken before the output limit; CMPLO = d > edge_lo, CMPHI = d > edge_hi, both scaled by IREF / IREF_NOM and delayed by cmp_delay, both low unless TMODE, PD low and the reference present |
+| Supply | ipd in power-down, iact while receiving and during the wake hold, itest in test mode |
 
 The two poles p1 and p2 are not a conjugate pair. The RF node couples each path to the one
 before it, so in the complex baseband the filter has complex coefficients and a tone below
-the LO sees a slightly different response from one above. The model bench fits k, p1, p2 and
-a third pole (which the model keeps as the real pole fp) to the on-state AC response of
-both sidebands at once.
+the LO sees a slightly different response from one above. The bypass_time hold stands for
+the RT bypass. While it is on, every TIA half is a diode-connected inverter, and in the
+release runs at slow and fast the tone at the outputs was 24 to 34 dB below its final level.
+The model leaves it at zero.
 
-Each parameter file comes from block runs at its corner, made by the model bench
+### Parameters
+
+Each file in `model/params` comes from block runs at its corner, made by the model bench
 (`benches/model/model_bench.py`, bench `model` of `signoff/cowbiq.toml`) through the same
-models and cells as every other bench, with the TIA extracted.
+models and cells as every other bench, with the TIA extracted. `make model-params` runs it
+at tt, slow and fast and copies the files, which must not be edited. The model stops with
+an error on a missing or garbled file, an unknown, missing or repeated name, a pole with a
+real part that is not negative, edges or levels out of order (edge_lo below edge_hi, vpd
+below vcm below vdd, swing_lo below vcm below swing_hi) and any value outside its
+plausible range.
 
-| Parameter | Block run |
-|---|---|
-| k, p1, p2, fp | the baseband through the mixer's on-state equivalent, AC, both sidebands, fitted with one complex three-pole response |
-| conv | lodrv and mixer, transient, an ideal RF current into the TIA inputs held at VCM |
-| vcm, iact | the baseband operating point, and the LO drivers' current in the mixer run |
-| wake_hold, wake_tau, vpd | release of the baseband from power-down |
-| ipd | the whole core in power-down, the larger of LO running and LO held low |
-| it, zt_test_i, zt_test_q, edge_lo, edge_hi, test_tau, cmp_delay, itest | test mode, a step of test current |
+| Parameter | Unit | Block run |
+|---|---|---|
+| k_re, k_im, p1, p2, fp | ohm, rad/s, Hz | the baseband through the mixer's on-state equivalent, AC, both sidebands, fitted with one complex three-pole response |
+| conv_i, conv_q | | lodrv and mixer, transient, an ideal RF current into the TIA inputs held at VCM, each channel on its own |
+| swing_hi, swing_lo, knee | V, V, | the baseband through the on-state equivalent, transient, RF amplitudes of 10 uA to 1 mA (`swing.sp`), fitted to the compression of the fundamental and the output extremes |
+| vdd, vcm, iact | V, V, A | the corner's supply, the baseband operating point, and the LO drivers' current in the mixer run |
+| vpd, wake_hold, wake_tau, bypass_time | V, s, s, s | release of the baseband from power-down with the mixer open and the LNTA's coupling charge at the inputs (`release.sp`); bypass_time is where the RT bypass gate falls through VDD/2 |
+| ipd | A | the whole core in power-down, the larger of LO running and LO held low |
+| it, zt_test_i, zt_test_q, edge_lo, edge_hi, test_tau, cmp_delay, itest | A, ohm, ohm, V, V, s, s, A | test mode, a step of test current |
 
-The bench then runs the model in Icarus on a 10 MHz tone above and below the LO and compares
-its conversion transimpedance with a whole-circuit transistor run of its own, receiving
-from the start, one for each sideband (`benches/model/reference.sp`, read over 40 to 140 ns).
+The release block run gives each TIA input a quarter of the LNTA's 10 pF coupling capacitor
+behind four times its 2 kOhm (2.5 pF and 8 kOhm), empty at the release, because that charge
+is what the bypass release waits for. The bench also runs the release without it
+(bypass_open_ns), to show what leaving it out costs: 1.6 to 3.6 ns.
 
-| Model bench figure, CI run | tt | slow | fast |
-|---|---|---|---|
-| Model, above / below the LO, I (dBohm) | 64.69 / 64.28 | 65.33 / 64.89 | 63.98 / 63.67 |
-| Transistors, above / below, I (dBohm) | 64.64 / 64.26 | 65.27 / 64.85 | 63.74 / 63.44 |
-| Transistors, above / below, Q (dBohm) | 64.63 / 64.24 | 65.20 / 64.87 | 63.73 / 63.43 |
-| zt_err_db, worst of I and Q and both sidebands | 0.05 | 0.14 | 0.25 |
-| Q ahead of I, transistors, above / below (deg) | 89.9 / -90.2 | 89.8 / -90.3 | 90.0 / -90.1 |
-| conv | 0.2233 | 0.2257 | 0.2266 |
-| k (ohm) | 7322 | 7732 | 6734 |
-| fn / Q above the LO, as bb reads them (MHz) | 20.6 / 0.88 | 17.4 / 0.90 | 24.8 / 0.87 |
-| fn / Q below the LO (MHz) | 23.0 / 0.95 | 19.7 / 0.96 | 27.2 / 0.95 |
-| fp, third pole (MHz) | 82.8 | 70.8 | 98.3 |
-| Fit against the AC response, 1 to 30 MHz (dB) | 0.013 | 0.019 | 0.009 |
-| Bench time, single thread under CI load (s) | 402 | 393 | 393 |
+### Assumptions
+
+The parameters hold for the conditions of the testbenches, and the model knows no other.
+- The LNTA is the bench's Norton source, 2 kOhm and 0.2 pF, coupled to RF through 10 pF.
+  Another source impedance moves the filter and the conversion, and a longer coupling time
+  constant moves the bypass release.
+- Each output carries a 500 fF ADC load behind the macro's own Ro (2.15 kOhm) and Co
+  (0.85 pF). The outputs are ideal voltages with that load already in the response, so a
+  different load or a sampler's kick is not modelled.
+- The LO is 2.0 GHz with 25 % duty and 25 ps edges from 100 ohm, IREF is 10 uA unless IREF
+  says otherwise, and the supply and temperature are those of the parameter file's corner
+  for the whole simulation.
+
+### What the model leaves out
+
+- Noise, offset, mismatch and any I/Q error other than the separate conv_i and conv_q.
+- Distortion other than the output limit, so no intermodulation from the TIA input, no
+  conversion at the LO harmonics, and no common-mode shift at large swing (the common
+  mode rose 20 mV at 1 mA in the swing run at tt).
+- The phase of the mixer against the LO: the envelope's phase reference is the model's
+  own. The LO pins only gate the conversion, so their order and duty are not read.
+- The small tone during the RT bypass, the watchdog path of the bypass release and the
+  common-mode kick when the bypass opens.
+- A differential step in the Q channel of the transistors as the bypass opens, about 6 mV
+  10 ns later at slow and gone within about 20 ns. The model's Q channel therefore comes
+  within 1 dB 19 ns later than the transistors' at slow, 7 ns at fast and 3 ns at tt. The
+  later channel, which wake_tone reports, is within the model_wake row.
+- Any effect of the supply, temperature or IREF in power-down on the outputs.
+
+### Model bench
+
+The bench runs the model in Icarus on a 10 MHz tone of 10 uA above and below the LO, at
+each level of the swing run, and through a power-down release, and compares each with
+transistor runs of its own. The release run (`wake.sp`) is the whole circuit with PD
+falling at 20 ns and the tone running throughout, to 500 ns. Its last 200 ns are the
+settled reference above the LO, and a whole-circuit run receiving from the start gives the
+one below (`reference.sp`, 40 to 140 ns). The wake-up of both is read by the receive
+bench's own routine (`benches/rx_post.py`), each channel against its own settled amplitude.
+The model's envelope is first turned so that its settled I has the transistors' phase, so
+that both release on the same phase of the tone.
+
+The figures below come from `signoff sim signoff/cowbiq.toml model --corner tt,slow,fast
+-j 3` on the extracted TIA channel and the other blocks as schematics.
+
+| Model bench figure | Row | tt | slow | fast |
+|---|---|---|---|---|
+| zt_err_db, worst of I and Q and both sidebands (dB) | model_zt, at most 1 | 0.06 | 0.16 | 0.24 |
+| wake_tone, transistors (ns) | | 186.3 | 241.6 | 135.8 |
+| wake_tone, model (ns) | | 186.2 | 252.7 | 138.5 |
+| wake_err_ns (ns) | model_wake, at most 20 | 0.0 | 11.2 | 2.8 |
+| Bypass release, block run with the coupling charge (ns) | | 157.3 | 216.5 | 119.3 |
+| Bypass release, block run without it (ns) | | 154.9 | 212.9 | 117.7 |
+| Bypass release, whole circuit (ns) | | 156.7 | 215.8 | 118.0 |
+| swing_err_db, compression at 10 uA to 1 mA (dB) | model_swing, at most 0.5 | 0.09 | 0.06 | 0.10 |
+| Compression at 1 mA, transistors / model (dB) | | -4.68 / -4.74 | -4.51 / -4.53 | -5.04 / -5.13 |
+| swing_hi / swing_lo (V), knee | | 0.916 / 0.065, 4.19 | 0.978 / 0.054, 5.17 | 0.856 / 0.083, 3.25 |
+| params_diff_pct, committed file against the fresh fit (%) | model_params, at most 1 | 3e-07 | 3e-07 | 4e-07 |
+| conv_i / conv_q | | 0.2233 / 0.2233 | 0.2257 / 0.2256 | 0.2267 / 0.2266 |
+| fn / Q above the LO, as bb reads them (MHz) | | 20.6 / 0.88 | 17.4 / 0.90 | 24.8 / 0.87 |
+| fn / Q below the LO (MHz) | | 23.0 / 0.95 | 19.7 / 0.96 | 27.2 / 0.95 |
+| fp, third pole (MHz) | | 82.8 | 70.8 | 98.3 |
+| CPU time of the whole bench (s) | | 867 | 834 | 816 |
+
+The release run takes about 550 s of that. The CPU times were taken on a machine running
+other simulations at the same time. params_diff_pct compares the parameter file of
+`model/params` with the bench's fresh fit, each value against its own size (vpd against
+vcm, k and each pole against their magnitude, ipd against iact). The bench and its runs
+are deterministic, so a file made by `make model-params` on the same design differs by
+rounding only, and the row's 1 % is below any design change that matters to the model.
 
 Between 1 and 100 MHz the model follows the on-state AC response within 0.013 dB up to
 30 MHz and within 0.14 dB up to 100 MHz at every corner (`make model-sweep`,
-`doc/model_sweep.png`). The model knows nothing of noise, offset, mismatch, distortion or
-the LO's harmonics, and the receive path ignores the LO inputs and IREF.
+`doc/model_sweep.png`, made before the output limit and separate conversion of I and Q,
+which leave a 10 uA tone unchanged).
+
+`tests/test_model.sh` checks the model on hand-written parameters (`tests/cases`): the
+closed-form response on both sidebands, known answers in `tests/model_tb.sv` for
+power-down, the common-mode hold and time constant, the bypass hold, idd in each mode, I
+and Q at DC and beyond the output limit, the test step and the comparator delay, the
+wrapper's LO and IREF, and the refusal of each kind of bad file. Five planted faults in
+`tests/faults/model_*.patch` (no wake hold, common mode stuck at the power-down level, idd
+swapped between receive and test mode, no comparator delay, wake_tau 1000 times too slow)
+are each caught by it.
 
 ## Sequencer
 
@@ -308,7 +411,8 @@ What the figures leave out:
   simulated as schematics with estimated wire loads, and no top-level layout exists.
 - Noise figures are estimates from .noise on the on-state equivalent, not a periodic noise
   analysis of the switching mixer.
-- The model has no noise, offset, mismatch or distortion.
+- The model leaves out noise, offset, mismatch and all distortion but its output limit
+  (Real-number model).
 
 ## Plots
 

@@ -109,3 +109,8 @@ bench and corner that showed them; all are schematic runs unless they say otherw
 - Seen: with the sequencer in the selftest bench through d_cosim, the dead-part repeat after `alterparam` and `reset` reported "mismatched counts 2/0" and hung (selftest at tt, signoff sim).
 - Cause: d_cosim does not survive ngspice's reset, so the Icarus side of the second transient never started.
 - Fix: one transient of 11.2 us holds the sequencer's run on the live part, the edge sweep with the controls taken from the bench through a B-source mux, and a second run of the sequencer with PD high. A missing seq.vvp also hangs d_cosim, so the deck compiles it first and quits with an error if the compile fails.
+
+## Model tone awake 100 ns early
+- Seen: the model's 10 MHz tone came within 1 dB 82, 104 and 55 ns after PD fell, against 186, 242 and 136 ns on transistors at tt, slow and fast (the previous model and parameter files in the model bench's wake_tb, and the bench's whole-circuit release run, both read by the receive bench's wake routine).
+- Cause: the model ran its filter at full gain as soon as its common-mode hold ended, which was taken where the block release reached 10 % of its step. On silicon the RT bypass holds every half diode-connected until the detector trips and its 60 ns delay has passed, and the tone only starts to build then.
+- Fix: the model holds its filter at rest for bypass_time after PD falls, which the model bench reads from the bypass gate in the block release, now with the LNTA's coupling charge at the inputs. The block run releases the bypass at 157, 216 and 119 ns against 157, 216 and 118 ns on the whole circuit, and the model's wake_tone is 186, 253 and 139 ns against 186, 242 and 136 ns (model bench at tt, slow and fast).

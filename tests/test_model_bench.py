@@ -7,7 +7,9 @@ import unittest
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "model"))
+sys.path.insert(0, os.path.dirname(__file__))
 import model_bench as mb  # noqa: E402
+import test_rx_post as synthetic  # noqa: E402
 
 
 def write(folder, name, text):
@@ -238,6 +240,34 @@ class Swing(unittest.TestCase):
 
 
 class Release(unittest.TestCase):
+    """A release run as the receive bench's tests make one, PD falling at 20 ns."""
+
+    def release(self, **changes):
+        scenario = synthetic.Scenario(release=20e-9, stop=500e-9, settle_ns=200.0, **changes)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "wake.dat")
+            synthetic.write_dat(path, scenario.waves())
+            return mb.release_run(path)
+
+    def test_settled_reference(self):
+        release = self.release(amp_i=0.05, amp_q=0.045)
+        figures = mb.settled_figures(release)
+        self.assertAlmostEqual(figures["zt_i_db"], 20 * math.log10(0.05 / 10e-6), delta=0.02)
+        self.assertAlmostEqual(figures["zt_q_db"], 20 * math.log10(0.045 / 10e-6), delta=0.02)
+        self.assertAlmostEqual(figures["q_lead_deg"], 90.0, delta=0.1)
+        figures = mb.settled_figures(self.release(q_lead=False))
+        self.assertAlmostEqual(figures["q_lead_deg"], -90.0, delta=0.1)
+
+    def test_wake_takes_the_later_channel(self):
+        figures = mb.wake_figures(self.release(tone_tau=40e-9, tone_tau_q=15e-9))
+        self.assertAlmostEqual(figures["wake_tone_ns"], -40 * math.log(1 - 10 ** (-1 / 20)), delta=2.5)
+        figures = mb.wake_figures(self.release(tone_tau=15e-9, tone_tau_q=40e-9))
+        self.assertAlmostEqual(figures["wake_tone_ns"], -40 * math.log(1 - 10 ** (-1 / 20)), delta=2.5)
+
+    def test_run_that_never_settles_fails(self):
+        with self.assertRaises(mb.BenchError):
+            mb.wake_figures(self.release(cm_tau_i=1e-6))
+
     def test_bypass_release_time(self):
         t = np.linspace(0, 400e-9, 4001)
         byp = np.where(t < 177e-9, 1.2, 0.0)

@@ -553,8 +553,14 @@ def main():
     reference["lsb"] = reference_figures(os.path.join(folder, "reference.dat"))
 
     # committed parameters
+    # A committed file that can't be read fails the bench, but only after the fresh fit is
+    # in place, so that make model-params can still replace it.
     committed_file = os.path.join(ROOT, "model", "params", f"{corner}.txt")
-    difference, worst_name = params_difference(read_parameters(committed_file), p)
+    try:
+        difference, worst_name = params_difference(read_parameters(committed_file), p)
+        unreadable = None
+    except BenchError as error:
+        difference, unreadable = None, str(error)
 
     # figures
     for side in ("usb", "lsb"):
@@ -592,14 +598,17 @@ def main():
     print(f"wake_turn_deg = {turn:.4f}")
     print(f"wake_err_ns = {abs(model_wake['wake_tone_ns'] - wake['wake_tone_ns']):.4f}")
     print(f"swing_err_db = {swing_err:.4f}")
-    print(f"params_diff_pct = {difference:.6g}")
-    if difference > 0:
-        print(f"model bench: largest difference from {committed_file} in {worst_name}", file=sys.stderr)
+    if difference is not None:
+        print(f"params_diff_pct = {difference:.6g}")
+        if difference >= 0.01:
+            print(f"model bench: largest difference from {committed_file} in {worst_name}", file=sys.stderr)
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.1f}")
 
     # Only a complete run leaves the file that make model-params copies.
     os.replace(fit_file, params_file)
+    if unreadable:
+        raise BenchError(f"committed parameters: {unreadable}")
 
 
 if __name__ == "__main__":

@@ -28,7 +28,8 @@ layout:
 extract: layout
 	signoff extract signoff/tia.toml tia -D merged= --out build/signoff/extract --to build/magic
 	mkdir -p build/extracted
-	python3 layout/merge_fingers.py build/magic/tia.spice build/extracted/tia_merged.spice
+	$(PYTHON_EXE) layout/merge_fingers.py build/magic/tia.spice build/extracted/tia_merged.spice build/gds/tia.gds
+	$(PYTHON_EXE) layout/check_junctions.py build/gds/tia.gds build/extracted/tia_merged.spice
 
 # doc/tia_layout.png is committed: remake it after a change to the drawing.
 layout-png: layout

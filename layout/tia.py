@@ -14,7 +14,7 @@ HEADER_FINGERS = 41          # xhdr
 TRIM_FINGERS = 7             # xtrim
 HEADER_FINGER_W = 3.0
 VSP_PULL_W = 0.5             # xvsp
-INV_FINGERS = 24             # each inverter device of each half, even
+INV_FINGERS = 24             # each inverter device of each half
 INV_L = 0.5
 INV_P_FINGER_W = 9.0         # xpp, xpn
 INV_N_FINGER_W = 1.4         # xnp, xnn
@@ -36,8 +36,9 @@ CL_UNIT = 18.9
 CO_UNIT = 11.9
 CC_SIDE = 36.5               # xcc
 
-# The ABBA patterns need even counts.
-assert INV_FINGERS % 2 == 0 and CAP_UNITS % 2 == 0
+# Two-finger units of both halves go ABBA BAAB along an inverter row, so the halves share
+# the centroid and each ends the row once.
+assert INV_FINGERS % 8 == 0 and CAP_UNITS == 4
 
 # RULES AND PITCHES (um)
 BUS_W, POWER_BUS_W = 0.3, 0.8
@@ -52,19 +53,30 @@ RES_GAP = 0.9
 CAP_GAP = 2.0
 LINE_W = 2.4                 # TopMetal2 lines beside the MIM units
 LINE_PITCH = LINE_W + 2.2
-EDGE_LINE = 1.0 + LINE_W / 2   # MIM edge to the centre of a line outside it
+EDGE_LINE = 1.0 + LINE_W / 2   # MIM edge to the centre of a line beside it
+SHIELD_W = 2 * LINE_W        # VSS lines between the arrays, wide enough to hide each from the next
+SHIELD_STEP = (LINE_W + SHIELD_W) / 2 + 2.2
 FIELD_TO_CAPS = 6.0
-POWER = {"VDD", "VSS", "vsp"}
-P_HALF = {"INP", "GP", "XP", "OUTP"}
-N_HALF = {"INN", "GN", "XN", "OUTN"}
-LOGIC = {"PD", "PDB", "BYP", "bypb"}
+RES_TAP_GAP = 0.82           # outer RCM stripes to their tap strips
+WELL_TAP_W = 1.0             # ntap1 width (NBL.a)
+SUB_TAP_W = 0.78
+RING_GAP = 1.0               # devices and buses to a well ring
+GUARD_GAP = 2.0              # everything to the guard ring
 
-# Trunks from left to right. The logic nets have supplies beside them, and the two halves'
-# nets are kept apart by quiet ones.
-TRUNKS = ["PD", "PDB", "BYP", "VSS", "bypb", "VDD", "vsp", "VPRE", "dio", "CMG", "GP", "CMS", "GN",
-          "vtrim", "XP", "OUTP", "INP", "VCM", "INN", "OUTN", "XN"]
-PORTS = ["VDD", "VSS", "INP", "INN", "GP", "GN", "XP", "XN", "OUTP", "OUTN", "CMS", "CMG",
-         "VCM", "VPRE", "PD", "PDB", "BYP"]
+SHIELD = "VSS"
+POWER = {"VDD", "VSS", "vsp"}
+LOGIC = ["PD", "PDB", "BYP", "bypb"]
+QUIET = ["VPRE", "dio", "vtrim"]
+P_HALF = ["INP", "XP", "GP", "OUTP"]
+N_HALF = ["INN", "XN", "GN", "OUTN"]
+PARTNER = {**dict(zip(P_HALF, N_HALF)), **dict(zip(N_HALF, P_HALF))}
+
+# Trunks from left to right. Each half's four trunks mirror the other's about the shared
+# ones, with a VSS trunk between every group and on each side of a quiet net.
+TRUNKS = ["PD", "VSS", "PDB", "BYP", "VSS", "bypb", "VDD", "VSS",
+          "XP", "OUTP", "INP", "GP", "VSS",
+          "CMG", "CMS", "VCM", "VSS", "VPRE", "VSS", "dio", "VSS", "vtrim", "VSS", "vsp", "VSS",
+          "GN", "INN", "OUTN", "XN", "VSS"]
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "NWell": (31, 0), "Metal1": (8, 0),
           "Metal2": (10, 0), "Metal3": (30, 0), "Metal3.label": (30, 25), "Metal4": (50, 0),
@@ -110,11 +122,74 @@ def um(value):
     return f"{value:.3f}u"
 
 
+def tap_strip(cell, kind, x1, y1, x2, y2):
+    """An ntap1 or ptap1 over a box, turned upright where it is taller than wide."""
+    if x2 - x1 >= y2 - y1:
+        place(cell, kit_cell(kind, w=um(x2 - x1), l=um(y2 - y1)), x1, y1)
+    else:
+        place(cell, kit_cell(kind, w=um(y2 - y1), l=um(x2 - x1)), x2, y1, 90)
+
+
+def ring(cell, kind, x1, y1, x2, y2, width):
+    """A closed tap ring whose outer edge is the box; the sides abut the top and bottom strips.
+    The strips stop their Metal1 short of their ends, so a Metal1 frame closes the corners."""
+    tap_strip(cell, kind, x1, y1, x2, y1 + width)
+    tap_strip(cell, kind, x1, y2 - width, x2, y2)
+    tap_strip(cell, kind, x1, y1 + width, x1 + width, y2 - width)
+    tap_strip(cell, kind, x2 - width, y1 + width, x2, y2 - width)
+    inset = 0.03 if kind == "ntap1" else 0.09
+    rect(cell, "Metal1", x1 + inset, y1 + inset, x2 - inset, y1 + width - inset)
+    rect(cell, "Metal1", x1 + inset, y2 - width + inset, x2 - inset, y2 - inset)
+    rect(cell, "Metal1", x1 + inset, y1 + inset, x1 + width - inset, y2 - inset)
+    rect(cell, "Metal1", x2 - width + inset, y1 + inset, x2 - inset, y2 - inset)
+
+
+# TRUNK FIELD
+class Field:
+    """Vertical Metal3 trunks, one for each entry of TRUNKS. The buses and capacitor lines of
+    both halves run to the farther trunk of their pair, so each crosses the same trunks
+    whichever half it belongs to."""
+
+    def __init__(self, left):
+        self.trunks = []
+        x = left
+        for net in TRUNKS:
+            width = POWER_TRUNK_W if net in POWER else TRUNK_W
+            self.trunks.append((net, x + width / 2, width))
+            x += width + TRUNK_GAP
+        self.left, self.right = left, x - TRUNK_GAP
+
+    def xs(self, net):
+        found = [x for name, x, _ in self.trunks if name == net]
+        assert found, f"no trunk for {net}"
+        return found
+
+    def main(self, net):
+        return self.xs(net)[0]
+
+    def nearest(self, net, x):
+        return min(self.xs(net), key=lambda trunk: abs(trunk - x))
+
+    def reach(self, net):
+        """Where a bus ends: past the farther trunk of a half net and its partner, and past
+        the last trunk for a net whose trunk lies between or beside the halves, so that it
+        crosses the trunks of both halves alike."""
+        if min(self.xs(net)) > self.main(P_HALF[0]) and net not in PARTNER:
+            return self.trunks[-1][1]
+        return max(self.xs(net) + self.xs(PARTNER.get(net, net)))
+
+    def bus(self, cell, net, y, left, width=BUS_W):
+        """A Metal2 bus from left into the field, joined to every trunk of its net."""
+        rect(cell, "Metal2", left, y - width / 2, self.reach(net) + max(width, 0.6), y + width / 2)
+        for x in self.xs(net):
+            via(cell, x, y, "Metal2", "Metal3", *((2, 2) if width >= POWER_BUS_W else (1, 1)))
+
+
 # ROWS
 class Row:
     """Devices side by side on one base line, each pin taken by Metal1 to a Metal2 bus of its
-    net, above the devices for gates and upper resistor ends, below for the rest. Every bus
-    runs right to its net's trunk. A tap strip lies over the upper buses."""
+    net, above the devices for gates and upper resistor ends, below for the rest. A tap strip
+    lies over the upper buses; in a well it is the top side of a ring around the row."""
 
     def __init__(self, name, well=None):
         self.cell = layout.create_cell(name)
@@ -151,98 +226,149 @@ class Row:
     def gap(self, space):
         self.x += space
 
-    def finish(self, trunk_x):
-        """Draw buses, drops and the tap; return the junctions with the trunks and the extent."""
-        junctions = []
-        sides = {}
+    def finish(self, field):
+        """Draw buses, drops and taps; return the extent below and above the base line."""
+        left = -(RING_GAP + WELL_TAP_W) if self.well else 0.0
+        levels = {}
         for side in ("bottom", "top"):
-            nets = bus_order(net for net, _, _, where in self.pins if where == side)
-            start = 0.0 if side == "bottom" else max(y for _, _, y, where in self.pins if where == side)
+            pins = [(net, x, y) for net, x, y, where in self.pins if where == side]
+            start = 0.0 if side == "bottom" else max(y for _, _, y in pins)
             sign = -1 if side == "bottom" else 1
-            level, lines = start + sign * FIRST_BUS, {}
-            for net in nets:
-                if net is None:
+            level, lines = start + sign * FIRST_BUS, []
+            for track in bus_order(net for net, _, _ in pins):
+                if track is None:
                     level += sign * BUS_PITCH
                     continue
-                width = POWER_BUS_W if net in POWER else BUS_W
+                name, kind = track
+                width = POWER_BUS_W if name in POWER and kind != "shield" else BUS_W
                 level += sign * width / 2
-                lines[net] = level
+                lines.append((name, kind, level, width))
                 level += sign * (width / 2 + BUS_PITCH - BUS_W)
-            sides[side] = (lines, level)
-            for net, x, y, where in self.pins:
-                if where == side:
-                    rect(self.cell, "Metal1", x - 0.08, y, x + 0.08, lines[net])
-                    via(self.cell, x, lines[net], "Metal1", "Metal2")
-            for net, y in lines.items():
-                width = POWER_BUS_W if net in POWER else BUS_W
-                left = min(x for pin_net, x, _, where in self.pins if pin_net == net and where == side)
-                right = trunk_x[net] + (0.45 if net in POWER else 0.2)
-                rect(self.cell, "Metal2", left - 0.2, y - width / 2, right, y + width / 2)
-                via(self.cell, trunk_x[net], y, "Metal2", "Metal3", *((2, 2) if net in POWER else (1, 1)))
-                junctions.append((net, y))
+            levels[side] = level
 
-        # TAP STRIP
+            # A drop of one half runs on to the level of its partner's bus, so the drops of
+            # both halves are equally long and cross the same buses.
+            own = {name: y for name, kind, y, _ in lines if kind == name}
+            for net, x, y in pins:
+                reach = own[net]
+                if net in PARTNER:
+                    reach = max(reach, own[PARTNER[net]], key=lambda level: abs(level - y))
+                rect(self.cell, "Metal1", x - 0.08, y, x + 0.08, reach)
+                via(self.cell, x, own[net], "Metal1", "Metal2")
+
+            for name, kind, y, width in lines:
+                if kind != name:
+                    field.bus(self.cell, name, y, left - 0.2, width)
+                    continue
+                pair = {name, PARTNER.get(name, name)}
+                start_x = min(x for net, x, _ in pins if net in pair)
+                field.bus(self.cell, name, y, start_x - 0.2, width)
+
+        # TAPS
         tap_net = self.well or "VSS"
-        tap_y = sides["top"][1] + 0.6
-        kind, height = ("ntap1", 1.0) if self.well else ("ptap1", 0.78)
-        tap = kit_cell(kind, w=um(self.right), l=um(height))
-        place(self.cell, tap, 0, tap_y)
-        metal = boxes(tap, "Metal1")[0]
-        rect(self.cell, "Metal1", metal.right - 0.5, tap_y + metal.bottom, trunk_x[tap_net] + 0.3, tap_y + metal.top)
-        center = tap_y + metal.center().y
-        via(self.cell, trunk_x[tap_net], center, "Metal1", "Metal3", 2, 2)
-        junctions.append((tap_net, center))
+        tap_y = levels["top"] + 0.6
+        kind, height = ("ntap1", WELL_TAP_W) if self.well else ("ptap1", SUB_TAP_W)
+        right = self.right + RING_GAP + WELL_TAP_W if self.well else self.right
+        if not self.well:
+            tap_strip(self.cell, kind, left, tap_y, right, tap_y + height)
+        metal_top = tap_y + height - (0.03 if self.well else 0.09)
+        metal_bottom = tap_y + (0.03 if self.well else 0.09)
+        trunk = field.main(tap_net)
+        rect(self.cell, "Metal1", right - 0.5, metal_bottom, field.reach(tap_net) + 0.3, metal_top)
+        via(self.cell, trunk, (metal_top + metal_bottom) / 2, "Metal1", "Metal3", 2, 2)
+        bottom = levels["bottom"] - 0.3
         if self.well:
-            rect(self.cell, "NWell", -0.6, -0.6, self.right + 0.6, tap_y + height + 0.4)
-        return junctions, sides["bottom"][1] - 0.3, tap_y + height + (0.4 if self.well else 0)
+            ring_bottom = levels["bottom"] - RING_GAP + 0.3 - WELL_TAP_W
+            ring(self.cell, "ntap1", left, ring_bottom, right, tap_y + height, WELL_TAP_W)
+            rect(self.cell, "NWell", left - 0.24, ring_bottom - 0.24, right + 0.24, tap_y + height + 0.24)
+            bottom = ring_bottom - 0.24
+            return bottom, tap_y + height + 0.24
+        return bottom, tap_y + height
 
 
 def bus_order(nets):
-    """The P half's buses, the quiet analog ones, the N half's, the supplies, then the logic,
-    so that no bus of one half runs beside one of the other and no logic bus beside an
-    analog one. An empty track parts them where nothing else can."""
-    nets = list(dict.fromkeys(nets))
-    groups = [[net for net in nets if net in group] for group in (P_HALF, N_HALF, POWER, LOGIC)]
-    first, last, supplies, logic = groups
-    middle = [net for net in nets if not any(net in group for group in groups)]
-    if first and last and not middle:
-        middle, supplies = (supplies[:1], supplies[1:]) if supplies else ([None], [])
-    analog = first + middle + last
-    return analog + supplies + ([None] if analog and logic and not supplies else []) + logic
+    """Tracks from the devices outward as (net, kind), kind being the net itself for a bus
+    with pins, "shield" for a VSS track without, or "copy" for a supply bus without pins.
+    The P half's buses, the shared ones, then the N half's in mirror order, with a shield
+    before, between and after the groups and on both sides of a quiet net; then the
+    supplies, then, after an empty track, the logic. Where the row has both halves, a copy of
+    its supplies comes first, so that each half has the same buses beside it out to the
+    second track."""
+    nets = set(nets)
+    first = [net for net in P_HALF if net in nets]
+    last = [PARTNER[net] for net in reversed(first)]
+    assert set(last) == nets & set(N_HALF), "every half net needs its partner in the same row"
+    plain = sorted(net for net in nets if net not in POWER and net not in LOGIC and net not in QUIET
+                   and net not in PARTNER)
+    quiet = [net for net in QUIET if net in nets]
+    supplies = sorted(net for net in nets if net in POWER)
+    logic = [net for net in LOGIC if net in nets]
+
+    shield = (SHIELD, "shield")
+    tracks = [(net, "copy") for net in reversed(supplies)] if first else []
+    if first:
+        tracks += [shield] + [(net, net) for net in first] + [shield]
+    tracks += [(net, net) for net in plain]
+    for net in quiet:
+        tracks += [shield, (net, net), shield]
+    if last:
+        tracks += [shield] + [(net, net) for net in last] + [shield]
+    tracks = [track for n, track in enumerate(tracks) if n == 0 or track != shield or tracks[n - 1] != shield]
+    tracks += [(net, net) for net in supplies]
+    if logic:
+        tracks += [None] + [(net, net) for net in logic]
+    return tracks
+
+
+def inverter_units(first, second):
+    """The half of each two-finger unit: ABBA, then BAAB, and so on."""
+    units = []
+    for unit in range(INV_FINGERS):
+        a = unit % 4 in (0, 3)
+        units.append(first if a == (unit // 4 % 2 == 0) else second)
+    return units
 
 
 def inverter_gates(first, second, dummy):
-    """Fingers of the two halves in two-finger units, ABBA along the row, a dummy at each end."""
-    gates = [dummy]
-    for unit in range(INV_FINGERS):
-        net = first if unit % 4 in (0, 3) else second
-        gates += [net, net]
-    return gates + [dummy]
+    return [dummy] + [net for net in inverter_units(first, second) for _ in range(2)] + [dummy]
 
 
 def inverter_strips(source, first, second):
-    strips = [source, source]
-    for unit in range(INV_FINGERS):
-        strips += [first if unit % 4 in (0, 3) else second, source]
-    return strips + [source]
+    return [source, source] + [net for drain in inverter_units(first, second) for net in (drain, source)] + [source]
 
 
-def bypass(row, inner, outer):
-    """The switch with its input-side dummy on one diffusion, the output-side dummy on its own."""
+def bypass(row, inner, outer, mirrored=False):
+    """The switch with its input-side dummy on one diffusion, the output-side dummy on its own.
+    The N half is drawn as the mirror image of the P half."""
     gates = ["BYP"] * BYPASS_FINGERS + ["bypb"] * BYPASS_DUMMY_FINGERS
     strips = [inner if n % 2 == 0 else outer for n in range(BYPASS_FINGERS + 1)] + [inner] * BYPASS_DUMMY_FINGERS
-    row.mos("nmos", MIN_L, BYPASS_FINGER_W, gates, strips)
-    row.mos("nmos", MIN_L, BYPASS_FINGER_W, ["bypb"] * BYPASS_DUMMY_FINGERS, [outer] * (BYPASS_DUMMY_FINGERS + 1))
+    dummy = (["bypb"] * BYPASS_DUMMY_FINGERS, [outer] * (BYPASS_DUMMY_FINGERS + 1))
+    if mirrored:
+        row.mos("nmos", MIN_L, BYPASS_FINGER_W, *dummy)
+        row.mos("nmos", MIN_L, BYPASS_FINGER_W, gates[::-1], strips[::-1])
+    else:
+        row.mos("nmos", MIN_L, BYPASS_FINGER_W, gates, strips)
+        row.mos("nmos", MIN_L, BYPASS_FINGER_W, *dummy)
+
+
+def header(row):
+    """Header and trim fingers on one diffusion with a dummy at each end. The dummies are off
+    (gate on VDD) and shorted to the strip beside them."""
+    fingers = HEADER_FINGERS + TRIM_FINGERS
+    strips = ["VDD" if n % 2 == 0 else "vsp" for n in range(fingers + 1)]
+    gates = ["VDD"] + ["VPRE"] * HEADER_FINGERS + ["vtrim"] * TRIM_FINGERS + ["VDD"]
+    row.mos("pmos", MIN_L, HEADER_FINGER_W, gates, [strips[0]] + strips + [strips[-1]])
 
 
 # DEVICE ROWS
 rows = []
 
+# The clamps have a VSS strip beside them on both sides.
 row = Row("row_nmos")
-row.mos("nmos", MIN_L, CLAMP_W, ["PD", "PD"], ["XP", "VSS", "XN"])
 row.mos("nmos", MIN_L, VSP_PULL_W, ["PD"], ["vsp", "VSS"])
+row.mos("nmos", MIN_L, CLAMP_W, ["PD", "PD"], ["XP", "VSS", "XN"])
+row.mos("nmos", MIN_L, BYP_INV_N_W, ["BYP"], ["VSS", "bypb"])
 row.mos("nmos", CMFB_L, CMFB_N_W, ["CMG", "VCM"], ["dio", "VSS", "vtrim"])
-row.mos("nmos", MIN_L, BYP_INV_N_W, ["BYP"], ["bypb", "VSS"])
 row.mos("nmos", MIN_L, TRIM_GATE_N_W, ["BYP"], ["vtrim", "VPRE"])
 rows.append(row)
 
@@ -252,7 +378,7 @@ rows.append(row)
 
 row = Row("row_bypass")
 bypass(row, "INP", "XP")
-bypass(row, "INN", "XN")
+bypass(row, "INN", "XN", mirrored=True)
 rows.append(row)
 
 row = Row("row_resistors")
@@ -272,49 +398,46 @@ row.mos("pmos", INV_L, INV_P_FINGER_W, inverter_gates("GP", "GN", "vsp"), invert
 rows.append(row)
 
 row = Row("row_pmos", well="VDD")
-row.mos("pmos", MIN_L, HEADER_FINGER_W, ["VPRE"] * HEADER_FINGERS + ["vtrim"] * TRIM_FINGERS,
-        ["VDD" if n % 2 == 0 else "vsp" for n in range(HEADER_FINGERS + TRIM_FINGERS + 1)])
+header(row)
 row.mos("pmos", CMFB_L, CMFB_P_W, ["dio", "dio"], ["dio", "VDD", "vtrim"])
 row.mos("pmos", MIN_L, DIO_PULL_W, ["PDB"], ["dio", "VDD"])
 row.mos("pmos", MIN_L, BYP_INV_P_W, ["BYP"], ["bypb", "VDD"])
 row.mos("pmos", MIN_L, TRIM_GATE_P_W, ["bypb"], ["vtrim", "VPRE"])
 rows.append(row)
 
-# TRUNK FIELD
-trunk_x, x = {}, max(row.right for row in rows) + 3.0
-for net in TRUNKS:
-    width = POWER_TRUNK_W if net in POWER else TRUNK_W
-    trunk_x[net] = x + width / 2
-    x += width + TRUNK_GAP
-field_right = x
-junctions = []
+field = Field(max(row.right for row in rows) + RING_GAP + WELL_TAP_W + 3.0)
 
 # CIRCUIT COLUMN
 y = 0.0
 for row in rows:
-    found, below, above = row.finish(trunk_x)
-    base = y - below
-    place(top, row.cell, 0, base)
-    junctions += [(net, base + level) for net, level in found]
-    y = base + above + ROW_GAP
+    below, above = row.finish(field)
+    place(top, row.cell, 0, y - below)
+    y += above - below + ROW_GAP
+column_top = y - ROW_GAP
+heights = {}
 
 
 # CAPACITORS
-def line(net, y, right):
-    """A TopMetal2 line from the right back to its net's trunk, with the stack down to it."""
-    rect(top, "TopMetal2", trunk_x[net] - 1.0, y - LINE_W / 2, right, y + LINE_W / 2)
-    via(top, trunk_x[net], y, "Metal3", "TopMetal2")
-    rect(top, "Metal4", trunk_x[net] - 0.25, y - 0.25, trunk_x[net] + 0.25, y + 0.25)
-    junctions.append((net, y))
+def line(net, y, right, width=LINE_W):
+    """A TopMetal2 line from the nearer trunk of its pair to the right, with the stack down to
+    its own trunk. Other lines start at the first trunk of the P half, so the VSS lines
+    flank the lines of both halves all the way."""
+    x = field.xs(net)[-1]
+    start = min(field.xs(PARTNER[net])[-1], x) if net in PARTNER else field.main(P_HALF[0])
+    rect(top, "TopMetal2", start - 1.0, y - width / 2, right, y + width / 2)
+    heights[net] = max(heights.get(net, y), y)
+    via(top, x, y, "Metal3", "TopMetal2")
+    rect(top, "Metal4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
 
 def strap(x_plate, y, net):
-    """A bottom plate to its trunk, on Metal5 centred at y."""
-    rect(top, "Metal5", trunk_x[net] - 0.5, y - 1.0, x_plate, y + 1.0)
+    """A bottom plate to a trunk, on Metal5 centred at y."""
+    x = field.xs(net)[-1]
+    heights[net] = max(heights.get(net, y), y)
+    rect(top, "Metal5", x - 0.5, y - 1.0, x_plate, y + 1.0)
     for step in (-0.5, 0.5):
-        via(top, trunk_x[net], y + step, "Metal3", "Metal5")
-        rect(top, "Metal4", trunk_x[net] - 0.25, y + step - 0.25, trunk_x[net] + 0.25, y + step + 0.25)
-        junctions.append((net, y + step))
+        via(top, x, y + step, "Metal3", "Metal5")
+        rect(top, "Metal4", x - 0.25, y + step - 0.25, x + 0.25, y + step + 0.25)
 
 
 def tap_unit(x, y, reach, count=2):
@@ -326,56 +449,45 @@ def tap_unit(x, y, reach, count=2):
 
 
 def cap_array(x0, y0, side, first, second):
-    """Units of both halves in two rows, ABBA over BAAB. The first half's line runs between
-    the rows and the second half's lines along the outer edges, so no line passes over a
-    unit of the other half. The bottom plates share one Metal5 plate on VSS."""
+    """Units of both halves in two rows, ABBA over BAAB, with four lines: the first half's
+    along the bottom edge and above the middle, the second half's below the middle and along
+    the top edge. Each unit reaches the nearer line of its own half over its own plate, so
+    both halves have an edge line and a middle line and no line passes over a unit of the
+    other half. The bottom plates share one Metal5 plate on VSS."""
     pitch = side + CAP_GAP
-    unit = kit_cell("cmim", w=um(side), l=um(side))
-    rows_y = [y0, y0 + side + LINE_W + 2.0]
-    middle = y0 + side + LINE_W / 2 + 1.0
-    lower, upper = y0 - EDGE_LINE, rows_y[1] + side + EDGE_LINE
+    middle = 2 * EDGE_LINE + LINE_PITCH
+    rows_y = [y0, y0 + side + middle]
+    lines = {"lower": y0 - EDGE_LINE, "middle_second": y0 + side + EDGE_LINE,
+             "middle_first": rows_y[1] - EDGE_LINE, "upper": rows_y[1] + side + EDGE_LINE}
     right = x0 + CAP_UNITS * pitch - CAP_GAP
+    unit = kit_cell("cmim", w=um(side), l=um(side))
     for r, base in enumerate(rows_y):
         order = [first, second, second, first] if r == 0 else [second, first, first, second]
-        for c in range(CAP_UNITS):
+        for c, net in enumerate(order):
             x = x0 + c * pitch
             place(top, unit, x, base)
-            toward_middle = order[c % 4] == first
-            at_top = toward_middle == (r == 0)
-            reach = middle if toward_middle else (lower if r == 0 else upper)
-            tap_unit(x + side / 2, base + side - 1.5 if at_top else base + 1.5, reach)
-    line(first, middle, right)
-    line(second, lower, right)
-    line(second, upper, right)
+            if net == first:
+                tap_unit(x + side / 2, base + 1.5, lines["lower" if r == 0 else "middle_first"])
+            else:
+                tap_unit(x + side / 2, base + side - 1.5, lines["middle_second" if r == 0 else "upper"])
+    line(first, lines["lower"], right)
+    line(first, lines["middle_first"], right)
+    line(second, lines["middle_second"], right)
+    line(second, lines["upper"], right)
     rect(top, "Metal5", x0 - 1.0, y0 - 1.0, right + 1.0, rows_y[1] + side + 1.0)
-    strap(x0 - 0.5, y0, "VSS")
-    return right, upper
+    strap(x0 - 0.5, (lines["middle_second"] + lines["middle_first"]) / 2, "VSS")
+    return right, lines["lower"], lines["upper"]
 
 
-caps_x = field_right + FIELD_TO_CAPS
-right, edge = cap_array(caps_x, 2.0, CO_UNIT, "OUTP", "OUTN")
-
-# CMFB capacitor beside CL. Its own plate is on VDD, strapped in below CL, and its vtrim
-# line runs in the gap under CL.
-supply_y = edge + LINE_PITCH / 2
-trim_y = edge + LINE_PITCH
-cl_y = trim_y + LINE_PITCH + EDGE_LINE
-right, edge = cap_array(caps_x, cl_y, CL_UNIT, "XP", "XN")
-cc_x = right + 8.0
-place(top, kit_cell("cmim", w=um(CC_SIDE), l=um(CC_SIDE)), cc_x, cl_y)
-tap_unit(cc_x + CC_SIDE / 2, cl_y + 1.5, trim_y, 3)
-line("vtrim", trim_y, cc_x + CC_SIDE / 2)
-rect(top, "Metal5", cc_x - 1.0, cl_y - 1.0, cc_x + CC_SIDE + 1.0, cl_y + CC_SIDE + 1.0)
-rect(top, "Metal5", cc_x - 1.0, supply_y - 1.0, cc_x + 1.0, cl_y)
-strap(cc_x, supply_y, "VDD")
-
-right, edge = cap_array(caps_x, edge + LINE_PITCH + EDGE_LINE, CIN_UNIT, "INP", "INN")
+caps_x = field.right + FIELD_TO_CAPS
 
 # CM SENSE RESISTORS
-# Four stripes under the capacitors, a dummy on each side, between two tap strips. The XP
-# and XN ends face the trunks; CMS joins at the far end and comes back on Metal2 over the
-# upper dummy.
-res_bottom, res_pitch = -12.0, RCM_W + 1.0
+# Four stripes, a dummy on each side, between two tap strips at equal distance, below the lowest bus of the
+# column because their Metal2 runs across the trunk field too. The XP and XN ends face the
+# trunks; CMS joins at the far end and comes back on Metal2 midway between the two sense
+# stripes, so it sees both alike.
+res_pitch = RCM_W + 1.0
+res_bottom = -1.0 - (4 * res_pitch + RES_TAP_GAP + SUB_TAP_W)
 centres = []
 for n in range(4):
     edge = res_bottom + (4 - n) * res_pitch
@@ -384,43 +496,81 @@ for n in range(4):
 dummy_upper, sense_p, sense_n, dummy_lower = centres
 
 taps = []
-for tap_y in (res_bottom - 0.6, res_bottom + 5 * res_pitch - 0.2):
-    tap = kit_cell("ptap1", w=um(RCM_L + 1.0), l=um(0.78))
+for tap_y in (res_bottom + res_pitch - RCM_W - RES_TAP_GAP - SUB_TAP_W, res_bottom + 4 * res_pitch + RES_TAP_GAP):
+    tap = kit_cell("ptap1", w=um(RCM_L + 1.0), l=um(SUB_TAP_W))
     place(top, tap, caps_x - 0.5, tap_y)
     metal = boxes(tap, "Metal1")[0]
     centre = tap_y + metal.center().y
-    rect(top, "Metal1", trunk_x["VSS"] - 0.3, tap_y + metal.bottom, caps_x - 0.5 + metal.right, tap_y + metal.top)
-    via(top, trunk_x["VSS"], centre, "Metal1", "Metal3", 2, 2)
-    junctions.append(("VSS", centre))
+    trunk = field.xs("VSS")[-1]
+    rect(top, "Metal1", trunk - 0.3, tap_y + metal.bottom, caps_x - 0.5 + metal.right, tap_y + metal.top)
+    via(top, trunk, centre, "Metal1", "Metal3", 2, 2)
     taps.append(centre)
 tap_lower, tap_upper = taps
+res_top = tap_upper + SUB_TAP_W
 
 near_x, far_x = caps_x - 0.28, caps_x + RCM_L + 0.28
 for end_x in (near_x, far_x):
     rect(top, "Metal1", end_x - 0.15, dummy_lower, end_x + 0.15, tap_lower)
     rect(top, "Metal1", end_x - 0.15, dummy_upper, end_x + 0.15, tap_upper)
 
+sense_middle = (sense_p + sense_n) / 2
 rect(top, "Metal1", far_x - 0.15, sense_n, far_x + 0.15, sense_p)
-via(top, far_x, sense_p, "Metal1", "Metal2")
-rect(top, "Metal2", far_x - 0.15, sense_p, far_x + 0.15, dummy_upper)
-rect(top, "Metal2", trunk_x["CMS"] - 0.2, dummy_upper - 0.15, far_x + 0.15, dummy_upper + 0.15)
-via(top, trunk_x["CMS"], dummy_upper, "Metal2", "Metal3")
-junctions.append(("CMS", dummy_upper))
+via(top, far_x, sense_middle, "Metal1", "Metal2")
+rect(top, "Metal2", field.main("XP") - 0.3, sense_middle - 0.15, far_x + 0.15, sense_middle + 0.15)
+via(top, field.main("CMS"), sense_middle, "Metal2", "Metal3")
 
 for centre, net in ((sense_p, "XP"), (sense_n, "XN")):
     via(top, near_x, centre, "Metal1", "Metal2")
-    rect(top, "Metal2", trunk_x[net] - 0.2, centre - 0.15, near_x + 0.15, centre + 0.15)
-    via(top, trunk_x[net], centre, "Metal2", "Metal3")
-    junctions.append((net, centre))
+    rect(top, "Metal2", field.main("XP") - 0.3, centre - 0.15, near_x + 0.15, centre + 0.15)
+    via(top, field.main(net), centre, "Metal2", "Metal3")
 
-# TRUNKS AND PORT LABELS
-for net in TRUNKS:
-    levels = [level for name, level in junctions if name == net]
-    width = POWER_TRUNK_W if net in POWER else TRUNK_W
-    x = trunk_x[net]
-    rect(top, "Metal3", x - width / 2, min(levels) - 0.6, x + width / 2, max(levels) + 0.6)
-    if net in PORTS:
-        top.shapes(layout.layer(*LAYERS["Metal3.label"])).insert(db.DText(net, x, max(levels) + 0.3))
+# CAPACITOR STACK
+# Co, CL and Cin from the bottom, each with a VSS line outside its edge lines. Between Co
+# and CL the vtrim line to the CMFB capacitor runs between two more VSS lines, over the
+# Metal5 strap that ties that capacitor's own plate to VDD.
+shield_y = res_top + 2.0 + SHIELD_W / 2
+right, _, edge = cap_array(caps_x, shield_y + SHIELD_STEP + EDGE_LINE, CO_UNIT, "OUTP", "OUTN")
+shields = [(shield_y, right)]
+
+trim_y = edge + 2 * SHIELD_STEP
+supply_y = edge + 1.5 * SHIELD_STEP
+shields += [(edge + SHIELD_STEP, None), (trim_y + SHIELD_STEP, None)]
+cl_y = trim_y + 2 * SHIELD_STEP + EDGE_LINE
+right, _, edge = cap_array(caps_x, cl_y, CL_UNIT, "XP", "XN")
+# The CMFB capacitor faces both rows of CL alike.
+cc_x, cc_y = right + 8.0, (cl_y + edge - EDGE_LINE - CC_SIDE) / 2
+place(top, kit_cell("cmim", w=um(CC_SIDE), l=um(CC_SIDE)), cc_x, cc_y)
+tap_unit(cc_x + CC_SIDE / 2, cc_y + 1.5, trim_y, 3)
+line("vtrim", trim_y, cc_x + CC_SIDE / 2)
+rect(top, "Metal5", cc_x - 1.0, cc_y - 1.0, cc_x + CC_SIDE + 1.0, cc_y + CC_SIDE + 1.0)
+rect(top, "Metal5", cc_x - 1.0, supply_y - 1.0, cc_x + 1.0, cc_y)
+strap(cc_x, supply_y, "VDD")
+shields = [(y, right + 4.0 if end is None else end) for y, end in shields]
+cl_right, between = right, edge + SHIELD_STEP
+
+right, _, edge = cap_array(caps_x, edge + 2 * SHIELD_STEP + EDGE_LINE, CIN_UNIT, "INP", "INN")
+shields += [(between, max(cl_right, right)), (edge + SHIELD_STEP, right)]
+for y, end in shields:
+    line(SHIELD, y, end, SHIELD_W)
+
+# GUARD RING AND TRUNKS
+# A ptap ring on VSS around the block, with every VSS trunk joined to it at both ends. The
+# other trunks rise from the ring to the column's top or to their highest line, the higher
+# of the two for both nets of a pair.
+box = top.dbbox()
+outer = db.DBox(box.left - GUARD_GAP - SUB_TAP_W, box.bottom - GUARD_GAP - SUB_TAP_W,
+                box.right + GUARD_GAP + SUB_TAP_W, box.top + GUARD_GAP + SUB_TAP_W)
+ring(top, "ptap1", outer.left, outer.bottom, outer.right, outer.top, SUB_TAP_W)
+ring_levels = (outer.bottom + SUB_TAP_W / 2, outer.top - SUB_TAP_W / 2)
+for net, x, width in field.trunks:
+    high = ring_levels[1] if net == "VSS" else \
+        max(column_top, heights.get(net, column_top), heights.get(PARTNER.get(net, net), column_top))
+    rect(top, "Metal3", x - width / 2, ring_levels[0] - 0.6, x + width / 2, high + 0.6)
+    top.shapes(layout.layer(*LAYERS["Metal3.label"])).insert(db.DText(net, x, high - 1.0))
+    if net == "VSS":
+        for level in ring_levels:
+            via(top, x, level, "Metal1", "Metal3", 2, 1)
+            rect(top, "Metal2", x - 0.45, level - 0.3, x + 0.45, level + 0.3)
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

@@ -31,9 +31,9 @@ BYP_INV_P_W, BYP_INV_N_W = 2.0, 1.0          # xbi1, xbi2
 TRIM_GATE_N_W, TRIM_GATE_P_W = 2.0, 2.0      # xtgn, xtgp
 MIN_L = 0.13
 CAP_UNITS = 4                # units of each half's Cin, CL and Co
-CIN_UNIT = 45.6              # side of one unit
-CL_UNIT = 18.9
-CO_UNIT = 11.9
+CIN_UNIT = 45.35             # side of one unit
+CL_UNIT = 18.6
+CO_UNIT = 11.55
 CC_SIDE = 36.5               # xcc
 
 # Two-finger units of both halves go ABBA BAAB along an inverter row, so the halves share

@@ -575,4 +575,5 @@ for net, x, width in field.trunks:
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)
 box = top.dbbox()
-print(f"wrote {OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2")
+mim = db.Region(top.begin_shapes_rec(layout.layer(36, 0))).merged().area() * layout.dbu ** 2
+print(f"wrote {OUTPUT}: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2, {mim:.0f} um2 of MIM")

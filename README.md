@@ -125,41 +125,121 @@ draws it with klayout.db from the kit's SG13_dev PCells (nmos, pmos, rppd, cmim,
 ptap1, via_stack) and plain shapes, and writes `build/gds/tia.gds` with top cell `tia`.
 Every size is a constant at the top of the script and follows `spice/tia.spice`, so a
 re-sized schematic is redrawn by editing those constants and running `make layout`. The
-script asserts what its patterns need: an even finger count for each inverter device, an
-even number of MIM units and fingers on the 10 nm grid.
+script asserts what its patterns need: a multiple of eight inverter units, four MIM units
+a half and fingers on the 10 nm grid.
 
-The floorplan has three parts.
-- A column of six device rows on the left: the small NMOS (clamps, vsp pull-down, CMFB
-  pair, trim gate and bypass inverter), the inverter NMOS, the RT bypass switches with
-  their dummies, the RT and Ro resistors, the inverter PMOS in its own well on vsp, and
-  the header and the other PMOS in a well on VDD. In each row every gate and upper
-  resistor end goes up on Metal1 to a Metal2 bus above the devices, every other terminal
-  down to a bus below, and a tap strip (ptap1, or ntap1 in a well) lies over the upper
-  buses, so every device has its substrate or well tie in its own row.
-- A field of vertical Metal3 trunks, one for each net, which every bus and capacitor line
-  joins. The port labels are on these trunks (Metal3 text, 30/25).
+### Floorplan
+
+- A column of six device rows on the left: the small NMOS (vsp pull-down, clamps, bypass
+  inverter, CMFB pair and trim gate), the inverter NMOS, the RT bypass switches with their
+  dummies, the RT and Ro resistors, the inverter PMOS in its own well on vsp, and the
+  header and the other PMOS in a well on VDD. In each row every gate and upper resistor end
+  goes up on Metal1 to a Metal2 bus above the devices and every other terminal down to a
+  bus below. A ptap strip lies over the upper buses of each substrate row. Each of the two
+  PMOS rows sits inside a closed ntap ring on its own well net, whose top side is the
+  row's tap strip.
+- A field of vertical Metal3 trunks that every bus and capacitor line joins. From left to
+  right: the logic nets and VDD with VSS between them, then VSS, XP OUTP INP GP, VSS, the
+  shared nets (CMG, CMS and VCM, then VPRE, dio and vtrim each between two VSS trunks, then
+  vsp), VSS, GN INN OUTN XN and VSS. The N half's trunks mirror the P half's. Every trunk
+  carries its net's name as Metal3 text (30/25), the inner nets included.
 - The MIM block on the right: Co, then CL with the 2 pF CMFB capacitor beside it, then Cin,
-  all on one Metal5 bottom plate on VSS (the CMFB capacitor has its own plate on VDD),
-  with the two RCM stripes under it.
+  each array on one Metal5 bottom plate on VSS (the CMFB capacitor has its own plate on
+  VDD), with the two RCM stripes under Co.
+- A ptap ring on VSS around the whole block, joined by every VSS trunk at both ends, so the
+  block can sit next to the LO drivers.
 
-Matching follows the usual rules.
-- The inverter PMOS and NMOS of both halves are each one row of 50 fingers: two-finger
-  units of the P and N halves in ABBA order, which puts both centroids at the middle,
-  and a shorted dummy finger at each end.
-- RT, Ro and RCM are drawn in pairs side by side with a dummy stripe at each end.
-- Cin, CL and Co are each four equal units a half (the schematic says `m=4`), in two rows
-  ABBA over BAAB. The P half's TopMetal2 line runs between the rows and the N half's lines
-  along the outer edges, and each unit reaches its line over its own plate, so no line
-  crosses a unit of the other half.
-- The buses of the P half, then the quiet analog ones, then the N half's are stacked in
-  that order, so no bus of one half runs beside one of the other. With the line scheme
-  above, this took the extracted coupling from XP to XN from 73 fF to 14 fF (`signoff extract` of the
-  drawing before and after).
-- The logic nets (PD, PDB, BYP, bypb) run beside supplies only, in the rows and in the
-  trunk field, so their edges reach neither VPRE nor vtrim (see `doc/failures.md`).
+### Matching
 
-The drawn channel measures 266.9 x 210.8 um (56,267 um2), of which 21,958 um2 is MIM. The
-column and the trunk field leave room above them, which a later floorplan can use.
+- The inverter PMOS and NMOS of both halves are each one row of 24 two-finger units in
+  ABBA BAAB order, which puts both centroids at the middle and gives each half one end of
+  the row. A shorted dummy finger closes each end.
+- The 48 header and trim fingers share one diffusion with an off dummy (gate on VDD) at each
+  end. Any split of the 48 between HEADER_FINGERS and TRIM_FINGERS draws and matches LVS.
+- The N half's bypass switch and dummies are drawn as the mirror image of the P half's.
+- RT, Ro and RCM are drawn in pairs side by side with a dummy stripe at each end. The RCM
+  tap strips are at equal distance from the outer stripes, and CMS returns on Metal2 midway
+  between the two sense stripes.
+- Cin, CL and Co are each four equal units a half (`m=4`) in two rows, ABBA over BAAB. Each
+  array has four TopMetal2 lines. The P half has the bottom edge line and the upper middle
+  line, the N half the lower middle line and the top edge line, so the array is its own
+  mirror image with the halves exchanged. Each unit reaches the nearer line of its half
+  over its own plate, and the bottom plate is strapped at the array's centre line.
+
+### Wiring of the two halves
+
+The two halves see the same wiring, and the quiet nets are shielded from both.
+
+- In a row the buses run from the devices outward in this order: a copy of the row's
+  supply buses, a VSS shield, the P half's buses, a shield, the shared nets (VPRE, dio and
+  vtrim each between two shields), a shield, the N half's buses in mirror order, a shield,
+  the supplies, then an empty track and the logic. The logic thus lies beside supplies only.
+- A drop of one half continues past its own bus to the level of its partner's bus, so the
+  drops of both halves are equally long and cross the same buses.
+- The buses of a pair start at the same x and end past the farther of their two trunks. A
+  bus whose trunk lies between the halves runs on past the N half's trunks, so it crosses
+  the trunks of both halves.
+- The capacitor lines of a pair start at the P half's trunk, and every array is framed by
+  VSS lines 4.8 um wide, which start there too. The vtrim line to the CMFB capacitor runs
+  between two such lines under CL, over the Metal5 strap of that capacitor's VDD plate.
+
+The bench `tia_caps` of `signoff/tia.toml` reads the extracted netlist and prints, for IN,
+X, G and OUT of each half, the wiring plus junction capacitance, each half's coupling to
+every other net, and the coupling of each node to the other half's nodes. Junctions are
+computed from each transistor's AD, AS, PD and PS with the kit's PSP junction parameters at
+zero bias (as SWJUNCAP 3 uses them: the gate edge is the width, the sidewall the rest of the
+perimeter). The MIMs are left out, as at 12 pF they would hide a 20 % wiring difference.
+The project rows hold every P-to-N difference, cross-half pairs included, at 1 fF or less,
+and the coupling of any half node to VPRE, dio, vtrim or a logic net under 1 fF. The
+couplings that the interdigitated fingers make by design (X and G to vsp, 20 and 22 fF a
+half) are held by their difference alone. Before the redraw the same bench gave the
+figures in the first column (the drawing of commit 83249c7 with the junction fix below).
+
+| Figure (fF) | Before, P and N | Now, P | Now, N | Now, difference |
+|---|---|---|---|---|
+| IN, wiring and junction | 142.0 and 169.3 | 239.4 | 239.2 | 0.21 |
+| X, wiring and junction | 227.6 and 245.1 | 355.5 | 356.1 | 0.52 |
+| G, wiring | 60.2 and 70.6 | 134.3 | 134.7 | 0.36 |
+| OUT, wiring | 43.6 and 48.3 | 97.3 | 97.3 | 0.02 |
+| X to VPRE | 0.21 and 6.84 | 0.26 | 0.24 | |
+| X to dio | 8.05 and 0.26 | 0.26 | 0.24 | |
+| X to vtrim | 9.23 and 5.93 | 0.28 | 0.25 | |
+| X to vsp | 22.6 and 23.1 | 20.1 | 20.3 | 0.14 |
+| IN of one half to X of the other | 0.50 and 3.11 | 0.47 | 0.35 | 0.11 |
+
+The largest remaining differences are 0.73 fF (X to VSS), 0.52 fF (X) and 0.48 fF (IN to
+VSS), and the largest coupling to a quiet or logic net is 0.43 fF (XP to BYP), all from
+`signoff run signoff/tia.toml`. The figures are the same at every corner, since the
+junctions of both halves scale alike.
+
+### Junction areas
+
+Magic gives a finger whose drain and source are one net (a shorted dummy) the area and
+perimeter of that whole net as its AS and PS. On the first drawing this put 35 um2 of
+false diffusion on XP, 46 um2 on XN and 5.5 and 8.5 um2 on INP and INN, about 45 fF on
+each X. The merge now takes each
+such finger's own two strips from the drawing (`layout/diffusion.py` finds every gate
+finger and the source and drain strips beside it, and shares a strip between two gates
+equally, as Magic and the kit's formulas do). `make extract` then checks that each net's
+AD + AS and PD + PS in the merged netlist equal the source and drain diffusion drawn on
+that net (`layout/check_junctions.py`, to 0.1 %), and stops if one does not. On the first
+drawing the check reported these nets.
+
+| Net | AD + AS, Magic (um2) | Drawn (um2) | PD + PS, Magic (um) | Drawn (um) |
+|---|---|---|---|---|
+| INP | 22.2 | 16.7 | 197 | 97 |
+| INN | 25.2 | 16.7 | 234 | 97 |
+| XP | 99.9 | 64.5 | 846 | 367 |
+| XN | 110.1 | 64.5 | 974 | 367 |
+| VSS | 427.6 | 15.5 | 1770 | 106 |
+| vsp | 246.6 | 119.2 | 1782 | 670 |
+
+### Dimensions and checks
+
+`layout/tia.py` reports 290.2 x 259.0 um (75,154 um2), of which 21,620 um2 is MIM. The first
+drawing was 266.9 x 206.8 um (55,200 um2). The four lines of each array, the VSS lines
+between arrays, the shield trunks and the rings account for the difference. The column and
+the trunk field leave room above them, which a later floorplan can use.
 
 The simulated netlist is Magic's extraction through `signoff extract` with each
 transistor's fingers merged back into one multi-finger device (`layout/merge_fingers.py`,
@@ -168,8 +248,8 @@ With a transistor for each finger (192 against 26) the receive run took about th
 as long (`signoff sim signoff/cowbiq.toml rx --corner tt`: 41 against 14 CPU minutes on a
 loaded machine, before the merge).
 
-The checks and the extracted figures below come from the `signoff run signoff/tia.toml`
-of the same CI run (SIGNOFF PASS). Its bench `tia_ac` drives an I and a Q channel, both drawn,
+The checks and the extracted figures below come from `signoff run signoff/tia.toml` on
+this drawing (SIGNOFF PASS). Its bench `tia_ac` drives an I and a Q channel, both drawn,
 from the bias block and the mixer's on-state equivalent, with 500 fF on each output, and
 reports the worse of both channels and both sidebands. The Q channel is there because the
 charge term of the on-state equivalent ties each path to the one before it.
@@ -178,19 +258,37 @@ charge term of the on-state equivalent ties each path to the one before it.
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
 | LVS | match |
-| Extracted wiring | 1099 fF |
-| Area (signoff) | 55,200 um2 |
+| Extracted wiring | 2257 fF |
+| Area (signoff) | 75,154 um2 |
 | Planted fault `tests/faults/rt_short.patch` | caught by lvs |
 
 | tia_ac figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| tia_droop, extracted (dB) | at least -3 | -0.32 | -1.10 | -0.04 |
-| Peak, extracted (dB) | | 0.38 | 0.45 | 0.31 |
-| Attenuation at 80 MHz, extracted (dB) | | 21.7 | 25.4 | 17.8 |
+| tia_droop, extracted (dB) | at least -3 | -0.38 | -1.13 | -0.04 |
+| Peak, extracted (dB) | | 0.35 | 0.42 | 0.28 |
+| Attenuation at 80 MHz, extracted (dB) | | 21.6 | 25.3 | 17.8 |
 
-The extracted channel adds 0.16 dB of droop at slow against the schematic (-1.10 against
--0.94 dB, `signoff sim signoff/tia.toml tia_ac --corner slow` with and without
-`--schematic`), and Cin and CL were re-centred for it.
+### Re-centring
+
+The redraw added about 120 fF of wiring to each X, 85 fF to each input, 70 fF to each G
+node (which is the input one level up) and 50 fF to each output, while the junction fix
+took about 45 fF from each X and 10 fF from each input. That moved bb's droop at slow and 85 C from -1.73 to -1.92 dB and its attenuation at
+fast and -40 C from 17.26 to 17.72 dB. The MIMs now give back what the wiring added: Cin
+units of 45.35 um (12.3 pF), CL units of 18.6 um (2.08 pF) and Co units of 11.55 um
+(0.80 pF), against 45.6, 18.9 and 11.9 um before. Both edges are back at their old margin.
+
+| bb figure (dB) | Limit | First drawing | Junction fix alone | Redrawn | Re-centred |
+|---|---|---|---|---|---|
+| Droop, slow | at least -3 | -1.12 | -1.10 | -1.31 | -1.15 |
+| Droop, slow at 85 C | at least -3 | -1.73 | -1.70 | -1.92 | -1.74 |
+| Attenuation at 80 MHz, fast | at least 16 | 17.95 | 17.84 | 18.41 | 17.95 |
+| Attenuation at 80 MHz, fast at -40 C | at least 16 | 17.26 | 17.15 | 17.72 | 17.26 |
+| Peak, worst of slow and fast at both ends | at most 1.5 | 0.46 | 0.45 | 0.43 | 0.42 |
+
+Each column comes from `make extract` and then `signoff sim signoff/cowbiq.toml bb
+--corner slow` and `--corner fast`, which also run each corner at -40 and 85 C for the
+project rows. The first column is commit 83249c7, the second that drawing with the new
+merge, the third the new drawing with the old MIMs.
 
 ## Running it
 
@@ -207,7 +305,7 @@ built yet.
 | `make rx` | the main job: draws and extracts the TIA channel, then runs the whole-circuit receive bench at typical and prints its figures |
 | `make test` | the tests, as CI runs them: unit tests of the measurement scripts, the model's known answers in Icarus, `make extract`, then `signoff run signoff/tia.toml` and `signoff run signoff/cowbiq.toml` |
 | `make layout` | draws the TIA channel into `build/gds/tia.gds` (`make layout-png` also redraws `doc/tia_layout.png`) |
-| `make extract` | extracts the drawn channel and merges its fingers into `build/extracted/tia_merged.spice` |
+| `make extract` | extracts the drawn channel, merges its fingers into `build/extracted/tia_merged.spice` and checks each net's junction area against the drawing |
 | `make seq-flow` | runs the sequencer through the kit's OpenROAD flow in `build/flow` and prints its three figures |
 | `make model-params` | runs the model bench at tt, slow and fast and copies its parameter files to `model/params` |
 | `make model-sweep` | after `make model-params`, the model from 1 to 100 MHz on both sidebands against the on-state AC response, into `doc/model_sweep.png` |
@@ -239,7 +337,7 @@ kept in `doc/design_review.rst`.
 | IREF | input | 10 uA sunk to VSS by the macro, in power-down too |
 | PD | input | power-down, high is off |
 | TMODE, INJEN, INJNEG, QSEL | input | test mode, injector on, negative test current, Q channel to the window |
-| OUTIP, OUTIN, OUTQP, OUTQN | output | baseband outputs at VCM, each for a 500 fF ADC load, from Ro (2.15 kOhm) with Co (0.85 pF) |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | baseband outputs at VCM, each for a 500 fF ADC load, from Ro (2.15 kOhm) with Co (0.80 pF of MIM and 0.10 pF of wiring) |
 | CMPHI, CMPLO | output | window comparators |
 
 Each output is a passive source, Ro with Co behind the TIA, so a sampler that starts its

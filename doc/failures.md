@@ -109,3 +109,33 @@ bench and corner that showed them; all are schematic runs unless they say otherw
 - Seen: with the sequencer in the selftest bench through d_cosim, the dead-part repeat after `alterparam` and `reset` reported "mismatched counts 2/0" and hung (selftest at tt, signoff sim).
 - Cause: d_cosim does not survive ngspice's reset, so the Icarus side of the second transient never started.
 - Fix: one transient of 11.2 us holds the sequencer's run on the live part, the edge sweep with the controls taken from the bench through a B-source mux, and a second run of the sequencer with PD high. A missing seq.vvp also hangs d_cosim, so the deck compiles it first and quits with an error if the compile fails.
+
+## False junction area on the shorted dummies, drawn channel
+- Seen: the merged extraction gave XP 99.9 um2 of AD + AS and XN 110.1 um2 against 64.5 um2 of drawn diffusion, and INP and INN 22.2 and 25.2 um2 against 16.7 (check_junctions in make extract, first drawing).
+- Cause: Magic gives a finger whose drain and source are one net the area and perimeter of that whole net as its AS and PS, and the merge summed them, about 45 fF of junction that silicon does not have on each X.
+- Fix: the merge takes each such finger's own two strips from the GDS (layout/diffusion.py), and make extract stops when a net's AD + AS or PD + PS differs from the drawing. On the first drawing this moved bb's droop at slow and 85 C from -1.73 to -1.70 dB and its attenuation at fast and -40 C from 17.26 to 17.15 dB.
+
+## Halves of the drawn channel unequal
+- Seen: IN wiring 122.8 against 150.1 fF, X to VPRE 0.21 against 6.84 fF, X to dio 8.05 against 0.26 fF and INN to XP 3.11 against INP to XN 0.50 fF (tia_caps, tt, first drawing with the junction fix).
+- Cause: in each MIM array the N half had two TopMetal2 edge lines against the P half's one middle line, and the shared buses and trunks lay beside one half only.
+- Fix: mirrored lines in each array, the row buses in the order P, shield, shared, shield, N with the quiet nets between VSS shields, mirrored trunk groups between VSS trunks, and VSS lines framing each array. Every P-to-N difference is now 0.73 fF or less.
+
+## Sense resistor lines shorted to the row buses
+- Seen: make extract failed LVS with XP, XN and CMS shorted to VSS once every bus ran across the trunk field.
+- Cause: the RCM stripes' Metal2 lines ran across the field at the height of the lowest row's buses.
+- Fix: the RCM stripes and their taps sit below the column.
+
+## Unshielded lines and one-sided crossings in the trunk field
+- Seen: IN to VSS 107.8 against 111.8 fF and INP to XN 0.99 against INN to XP 0.35 fF, then XN to VSS 0.95 fF above XP and XP to vtrim 0.65 against 0.45 fF (tia_caps, tt, during the redraw).
+- Cause: the VSS lines began at the last VSS trunk while the half lines began at the P half's trunk, the VSS line between CL and Cin stopped at CL's end under the wider Cin array, and the buses of the shared nets ended at their own trunks and so crossed the P half's trunks only. The CMFB capacitor faced the lower row of CL, where the end units are XP.
+- Fix: the VSS lines start at the P half's first trunk and run the length of the wider array, the shared buses run past the N half's trunks, each row with both halves has a copy of its supply buses on the device side, and the CMFB capacitor is centred on CL.
+
+## DRC at the tap rings
+- Seen: M1.b notches where the sides of the ntap rings meet, and M2.d at the via stacks from the ptap ring to the VSS trunks (signoff run signoff/tia.toml --only drc).
+- Cause: the ntap1 and ptap1 cells stop their Metal1 0.21 um short of their ends, and a Metal1-to-Metal3 stack of two vias leaves a Metal2 pad under 0.144 um2.
+- Fix: a Metal1 frame over each ring with the cells' own inset, and a Metal2 pad at each stack.
+
+## Filter edges moved by the redraw
+- Seen: bb's droop at slow and 85 C went from -1.73 to -1.92 dB and its attenuation at fast and -40 C from 17.26 to 17.72 dB (bb, slow and fast, redrawn channel with the old MIMs).
+- Cause: the shields and the longer, mirrored routes added about 120 fF to each X, 85 fF to each input, 70 fF to each G and 50 fF to each output.
+- Fix: Cin, CL and Co units of 45.35, 18.6 and 11.55 um (from 45.6, 18.9 and 11.9), found by a sweep of bb at slow and fast. The droop is now -1.74 dB and the attenuation 17.26 dB there.

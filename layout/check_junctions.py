@@ -1,4 +1,3 @@
-# Checks that each net's AD + AS and PD + PS in a netlist equal the diffusion drawn on that net.
 import sys
 
 import merge_fingers

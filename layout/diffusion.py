@@ -1,4 +1,3 @@
-# Source and drain diffusion of a drawn SG13G2 cell, by net and by gate finger, read from its GDS.
 import json
 import sys
 

@@ -167,14 +167,15 @@ class Field:
     def main(self, net):
         return self.xs(net)[0]
 
-    def nearest(self, net, x):
-        return min(self.xs(net), key=lambda trunk: abs(trunk - x))
+    def halves(self):
+        """The first trunk of either half."""
+        return min(self.main(net) for net in PARTNER)
 
     def reach(self, net):
         """Where a bus ends: past the farther trunk of a half net and its partner, and past
         the last trunk for a net whose trunk lies between or beside the halves, so that it
         crosses the trunks of both halves alike."""
-        if min(self.xs(net)) > self.main(P_HALF[0]) and net not in PARTNER:
+        if min(self.xs(net)) > self.halves() and net not in PARTNER:
             return self.trunks[-1][1]
         return max(self.xs(net) + self.xs(PARTNER.get(net, net)))
 
@@ -274,7 +275,8 @@ class Row:
         metal_top = tap_y + height - (0.03 if self.well else 0.09)
         metal_bottom = tap_y + (0.03 if self.well else 0.09)
         trunk = field.main(tap_net)
-        rect(self.cell, "Metal1", right - 0.5, metal_bottom, field.reach(tap_net) + 0.3, metal_top)
+        end = trunk if tap_net == SHIELD else field.reach(tap_net)
+        rect(self.cell, "Metal1", right - 0.5, metal_bottom, end + 0.3, metal_top)
         via(self.cell, trunk, (metal_top + metal_bottom) / 2, "Metal1", "Metal3", 2, 2)
         bottom = levels["bottom"] - 0.3
         if self.well:
@@ -420,10 +422,10 @@ heights = {}
 # CAPACITORS
 def line(net, y, right, width=LINE_W):
     """A TopMetal2 line from the nearer trunk of its pair to the right, with the stack down to
-    its own trunk. Other lines start at the first trunk of the P half, so the VSS lines
+    its own trunk. Other lines start at the first trunk of either half, so the VSS lines
     flank the lines of both halves all the way."""
     x = field.xs(net)[-1]
-    start = min(field.xs(PARTNER[net])[-1], x) if net in PARTNER else field.main(P_HALF[0])
+    start = min(field.xs(PARTNER[net])[-1], x) if net in PARTNER else field.halves()
     rect(top, "TopMetal2", start - 1.0, y - width / 2, right, y + width / 2)
     heights[net] = max(heights.get(net, y), y)
     via(top, x, y, "Metal3", "TopMetal2")
@@ -516,12 +518,12 @@ for end_x in (near_x, far_x):
 sense_middle = (sense_p + sense_n) / 2
 rect(top, "Metal1", far_x - 0.15, sense_n, far_x + 0.15, sense_p)
 via(top, far_x, sense_middle, "Metal1", "Metal2")
-rect(top, "Metal2", field.main("XP") - 0.3, sense_middle - 0.15, far_x + 0.15, sense_middle + 0.15)
+rect(top, "Metal2", field.halves() - 0.3, sense_middle - 0.15, far_x + 0.15, sense_middle + 0.15)
 via(top, field.main("CMS"), sense_middle, "Metal2", "Metal3")
 
 for centre, net in ((sense_p, "XP"), (sense_n, "XN")):
     via(top, near_x, centre, "Metal1", "Metal2")
-    rect(top, "Metal2", field.main("XP") - 0.3, centre - 0.15, near_x + 0.15, centre + 0.15)
+    rect(top, "Metal2", field.halves() - 0.3, centre - 0.15, near_x + 0.15, centre + 0.15)
     via(top, field.main(net), centre, "Metal2", "Metal3")
 
 # CAPACITOR STACK

@@ -197,17 +197,17 @@ figures in the first column (the drawing of commit 83249c7 with the junction fix
 
 | Figure (fF) | Before, P and N | Now, P | Now, N | Now, difference |
 |---|---|---|---|---|
-| IN, wiring and junction | 142.0 and 169.3 | 239.4 | 239.2 | 0.21 |
-| X, wiring and junction | 227.6 and 245.1 | 355.5 | 356.1 | 0.52 |
-| G, wiring | 60.2 and 70.6 | 134.3 | 134.7 | 0.36 |
-| OUT, wiring | 43.6 and 48.3 | 97.3 | 97.3 | 0.02 |
+| IN, wiring and junction | 142.0 and 169.3 | 239.3 | 239.1 | 0.23 |
+| X, wiring and junction | 227.6 and 245.1 | 355.5 | 356.0 | 0.48 |
+| G, wiring | 60.2 and 70.6 | 134.3 | 134.6 | 0.36 |
+| OUT, wiring | 43.6 and 48.3 | 97.3 | 97.3 | 0.00 |
 | X to VPRE | 0.21 and 6.84 | 0.26 | 0.24 | |
 | X to dio | 8.05 and 0.26 | 0.26 | 0.24 | |
 | X to vtrim | 9.23 and 5.93 | 0.28 | 0.25 | |
 | X to vsp | 22.6 and 23.1 | 20.1 | 20.3 | 0.14 |
 | IN of one half to X of the other | 0.50 and 3.11 | 0.47 | 0.35 | 0.11 |
 
-The largest remaining differences are 0.73 fF (X to VSS), 0.52 fF (X) and 0.48 fF (IN to
+The largest remaining differences are 0.69 fF (X to VSS), 0.48 fF (X) and 0.46 fF (IN to
 VSS), and the largest coupling to a quiet or logic net is 0.43 fF (XP to BYP), all from
 `signoff run signoff/tia.toml`. The figures are the same at every corner, since the
 junctions of both halves scale alike.
@@ -258,7 +258,7 @@ charge term of the on-state equivalent ties each path to the one before it.
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
 | LVS | match |
-| Extracted wiring | 2257 fF |
+| Extracted wiring | 2256 fF |
 | Area (signoff) | 75,154 um2 |
 | Planted fault `tests/faults/rt_short.patch` | caught by lvs |
 

@@ -118,7 +118,7 @@ bench and corner that showed them; all are schematic runs unless they say otherw
 ## Halves of the drawn channel unequal
 - Seen: IN wiring 122.8 against 150.1 fF, X to VPRE 0.21 against 6.84 fF, X to dio 8.05 against 0.26 fF and INN to XP 3.11 against INP to XN 0.50 fF (tia_caps, tt, first drawing with the junction fix).
 - Cause: in each MIM array the N half had two TopMetal2 edge lines against the P half's one middle line, and the shared buses and trunks lay beside one half only.
-- Fix: mirrored lines in each array, the row buses in the order P, shield, shared, shield, N with the quiet nets between VSS shields, mirrored trunk groups between VSS trunks, and VSS lines framing each array. Every P-to-N difference is now 0.73 fF or less.
+- Fix: mirrored lines in each array, the row buses in the order P, shield, shared, shield, N with the quiet nets between VSS shields, mirrored trunk groups between VSS trunks, and VSS lines framing each array. Every P-to-N difference is now 0.69 fF or less.
 
 ## Sense resistor lines shorted to the row buses
 - Seen: make extract failed LVS with XP, XN and CMS shorted to VSS once every bus ran across the trunk field.

@@ -31,9 +31,9 @@ BYP_INV_P_W, BYP_INV_N_W = 2.0, 1.0          # xbi1, xbi2
 TRIM_GATE_N_W, TRIM_GATE_P_W = 2.0, 2.0      # xtgn, xtgp
 MIN_L = 0.13
 CAP_UNITS = 4                # units of each half's Cin, CL and Co
-CIN_UNIT = 45.35             # side of one unit
-CL_UNIT = 18.6
-CO_UNIT = 11.55
+CIN_UNIT = 45.4              # side of one unit
+CL_UNIT = 18.65
+CO_UNIT = 11.7
 CC_SIDE = 36.5               # xcc
 
 # Two-finger units of both halves go ABBA BAAB along an inverter row, so the halves share
@@ -198,6 +198,7 @@ class Row:
         self.x = 0.0
         self.right = 0.0
         self.pins = []
+        self.junctions = []
 
     def mos(self, kind, length, finger_w, gates, strips):
         assert len(strips) == len(gates) + 1
@@ -260,10 +261,11 @@ class Row:
             for name, kind, y, width in lines:
                 if kind != name:
                     field.bus(self.cell, name, y, left - 0.2, width)
-                    continue
-                pair = {name, PARTNER.get(name, name)}
-                start_x = min(x for net, x, _ in pins if net in pair)
-                field.bus(self.cell, name, y, start_x - 0.2, width)
+                else:
+                    pair = {name, PARTNER.get(name, name)}
+                    start_x = min(x for net, x, _ in pins if net in pair)
+                    field.bus(self.cell, name, y, start_x - 0.2, width)
+                self.junctions.append((name, y))
 
         # TAPS
         tap_net = self.well or "VSS"
@@ -278,6 +280,7 @@ class Row:
         end = trunk if tap_net == SHIELD else field.reach(tap_net)
         rect(self.cell, "Metal1", right - 0.5, metal_bottom, end + 0.3, metal_top)
         via(self.cell, trunk, (metal_top + metal_bottom) / 2, "Metal1", "Metal3", 2, 2)
+        self.junctions.append((tap_net, (metal_top + metal_bottom) / 2))
         bottom = levels["bottom"] - 0.3
         if self.well:
             ring_bottom = levels["bottom"] - RING_GAP + 0.3 - WELL_TAP_W
@@ -410,13 +413,12 @@ rows.append(row)
 field = Field(max(row.right for row in rows) + RING_GAP + WELL_TAP_W + 3.0)
 
 # CIRCUIT COLUMN
-y = 0.0
+y, junctions = 0.0, []
 for row in rows:
     below, above = row.finish(field)
     place(top, row.cell, 0, y - below)
+    junctions += [(net, y - below + level) for net, level in row.junctions]
     y += above - below + ROW_GAP
-column_top = y - ROW_GAP
-heights = {}
 
 
 # CAPACITORS
@@ -427,7 +429,7 @@ def line(net, y, right, width=LINE_W):
     x = field.xs(net)[-1]
     start = min(field.xs(PARTNER[net])[-1], x) if net in PARTNER else field.halves()
     rect(top, "TopMetal2", start - 1.0, y - width / 2, right, y + width / 2)
-    heights[net] = max(heights.get(net, y), y)
+    junctions.append((net, y))
     via(top, x, y, "Metal3", "TopMetal2")
     rect(top, "Metal4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
@@ -435,7 +437,7 @@ def line(net, y, right, width=LINE_W):
 def strap(x_plate, y, net):
     """A bottom plate to a trunk, on Metal5 centred at y."""
     x = field.xs(net)[-1]
-    heights[net] = max(heights.get(net, y), y)
+    junctions.append((net, y))
     rect(top, "Metal5", x - 0.5, y - 1.0, x_plate, y + 1.0)
     for step in (-0.5, 0.5):
         via(top, x, y + step, "Metal3", "Metal5")
@@ -520,11 +522,13 @@ rect(top, "Metal1", far_x - 0.15, sense_n, far_x + 0.15, sense_p)
 via(top, far_x, sense_middle, "Metal1", "Metal2")
 rect(top, "Metal2", field.halves() - 0.3, sense_middle - 0.15, far_x + 0.15, sense_middle + 0.15)
 via(top, field.main("CMS"), sense_middle, "Metal2", "Metal3")
+junctions.append(("CMS", sense_middle))
 
 for centre, net in ((sense_p, "XP"), (sense_n, "XN")):
     via(top, near_x, centre, "Metal1", "Metal2")
     rect(top, "Metal2", field.halves() - 0.3, centre - 0.15, near_x + 0.15, centre + 0.15)
     via(top, field.main(net), centre, "Metal2", "Metal3")
+    junctions.append((net, centre))
 
 # CAPACITOR STACK
 # Co, CL and Cin from the bottom, each with a VSS line outside its edge lines. Between Co
@@ -556,23 +560,25 @@ for y, end in shields:
     line(SHIELD, y, end, SHIELD_W)
 
 # GUARD RING AND TRUNKS
-# A ptap ring on VSS around the block, with every VSS trunk joined to it at both ends. The
-# other trunks rise from the ring to the column's top or to their highest line, the higher
-# of the two for both nets of a pair.
+# A ptap ring on VSS around the block, with every VSS trunk joined to it at both ends. Any
+# other trunk spans its own junctions, and the two trunks of a pair span the junctions of
+# both, so the trunks of the two halves are equally long.
 box = top.dbbox()
 outer = db.DBox(box.left - GUARD_GAP - SUB_TAP_W, box.bottom - GUARD_GAP - SUB_TAP_W,
                 box.right + GUARD_GAP + SUB_TAP_W, box.top + GUARD_GAP + SUB_TAP_W)
 ring(top, "ptap1", outer.left, outer.bottom, outer.right, outer.top, SUB_TAP_W)
 ring_levels = (outer.bottom + SUB_TAP_W / 2, outer.top - SUB_TAP_W / 2)
 for net, x, width in field.trunks:
-    high = ring_levels[1] if net == "VSS" else \
-        max(column_top, heights.get(net, column_top), heights.get(PARTNER.get(net, net), column_top))
-    rect(top, "Metal3", x - width / 2, ring_levels[0] - 0.6, x + width / 2, high + 0.6)
-    top.shapes(layout.layer(*LAYERS["Metal3.label"])).insert(db.DText(net, x, high - 1.0))
-    if net == "VSS":
+    if net == SHIELD:
+        low, high = ring_levels
         for level in ring_levels:
             via(top, x, level, "Metal1", "Metal3", 2, 1)
             rect(top, "Metal2", x - 0.45, level - 0.3, x + 0.45, level + 0.3)
+    else:
+        levels = [level for name, level in junctions if name in (net, PARTNER.get(net, net))]
+        low, high = min(levels), max(levels)
+    rect(top, "Metal3", x - width / 2, low - 0.6, x + width / 2, high + 0.6)
+    top.shapes(layout.layer(*LAYERS["Metal3.label"])).insert(db.DText(net, x, high))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

@@ -9,10 +9,10 @@ xvsp  vsp PD    VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; defines vsp in powe
 xpp  XP GP vsp vsp sg13_lv_pmos w=216u l=0.5u ng=24  ; at 0.5u the threshold is lower than at minimum L
 xnp  XP GP VSS VSS sg13_lv_nmos w=33.6u l=0.5u ng=24 ; gm with the PMOS about 5.8m, G near 28
 xrtp XP INP VSS rppd w=1u l=19u                       ; RT 4.95k
-xcip INP VSS cap_cmim w=45.35u l=45.35u m=4            ; Cin 12.3p, four units in common centroid with xcin
-xclp XP VSS cap_cmim w=18.6u l=18.6u m=4               ; CL 2.08p, four units likewise
+xcip INP VSS cap_cmim w=45.4u l=45.4u m=4              ; Cin 12.4p, four units in common centroid with xcin
+xclp XP VSS cap_cmim w=18.65u l=18.65u m=4             ; CL 2.09p, four units likewise
 xrop XP OUTP VSS rppd w=1u l=8.25u                    ; Ro 2.15k, third pole with Co and the ADC
-xcop OUTP VSS cap_cmim w=11.55u l=11.55u m=4           ; Co 0.80p, four units likewise
+xcop OUTP VSS cap_cmim w=11.7u l=11.7u m=4             ; Co 0.82p, four units likewise
 xbyp XP BYP INP VSS sg13_lv_nmos w=40u l=0.13u ng=8   ; RT bypass, a few hundred ohm even at slow
 xdmp INP bypb INP VSS sg13_lv_nmos w=20u l=0.13u ng=4  ; half-size dummies take back the bypass
 xdxp XP bypb XP VSS sg13_lv_nmos w=20u l=0.13u ng=4    ; charge that each side gets at release
@@ -22,10 +22,10 @@ xclmp XP PD VSS VSS sg13_lv_nmos w=1u l=0.13u          ; power-down clamp
 xpn  XN GN vsp vsp sg13_lv_pmos w=216u l=0.5u ng=24
 xnn  XN GN VSS VSS sg13_lv_nmos w=33.6u l=0.5u ng=24
 xrtn XN INN VSS rppd w=1u l=19u
-xcin INN VSS cap_cmim w=45.35u l=45.35u m=4
-xcln XN VSS cap_cmim w=18.6u l=18.6u m=4
+xcin INN VSS cap_cmim w=45.4u l=45.4u m=4
+xcln XN VSS cap_cmim w=18.65u l=18.65u m=4
 xron XN OUTN VSS rppd w=1u l=8.25u
-xcon OUTN VSS cap_cmim w=11.55u l=11.55u m=4
+xcon OUTN VSS cap_cmim w=11.7u l=11.7u m=4
 xbyn XN BYP INN VSS sg13_lv_nmos w=40u l=0.13u ng=8
 xdmn INN bypb INN VSS sg13_lv_nmos w=20u l=0.13u ng=4
 xdxn XN bypb XN VSS sg13_lv_nmos w=20u l=0.13u ng=4

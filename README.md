@@ -141,8 +141,10 @@ a half and fingers on the 10 nm grid.
 - A field of vertical Metal3 trunks that every bus and capacitor line joins. From left to
   right: the logic nets and VDD with VSS between them, then VSS, XP OUTP INP GP, VSS, the
   shared nets (CMG, CMS and VCM, then VPRE, dio and vtrim each between two VSS trunks, then
-  vsp), VSS, GN INN OUTN XN and VSS. The N half's trunks mirror the P half's. Every trunk
-  carries its net's name as Metal3 text (30/25), the inner nets included.
+  vsp), VSS, GN INN OUTN XN and VSS. The N half's trunks mirror the P half's. The VSS
+  trunks run the full height, every other trunk spans its own net's junctions, and the two
+  trunks of a pair span the junctions of both. Every trunk carries its net's name as Metal3
+  text (30/25), the inner nets included.
 - The MIM block on the right: Co, then CL with the 2 pF CMFB capacitor beside it, then Cin,
   each array on one Metal5 bottom plate on VSS (the CMFB capacitor has its own plate on
   VDD), with the two RCM stripes under Co.
@@ -197,18 +199,18 @@ figures in the first column (the drawing of commit 83249c7 with the junction fix
 
 | Figure (fF) | Before, P and N | Now, P | Now, N | Now, difference |
 |---|---|---|---|---|
-| IN, wiring and junction | 142.0 and 169.3 | 239.3 | 239.1 | 0.23 |
-| X, wiring and junction | 227.6 and 245.1 | 355.5 | 356.0 | 0.48 |
-| G, wiring | 60.2 and 70.6 | 134.3 | 134.6 | 0.36 |
-| OUT, wiring | 43.6 and 48.3 | 97.3 | 97.3 | 0.00 |
-| X to VPRE | 0.21 and 6.84 | 0.26 | 0.24 | |
-| X to dio | 8.05 and 0.26 | 0.26 | 0.24 | |
-| X to vtrim | 9.23 and 5.93 | 0.28 | 0.25 | |
-| X to vsp | 22.6 and 23.1 | 20.1 | 20.3 | 0.14 |
-| IN of one half to X of the other | 0.50 and 3.11 | 0.47 | 0.35 | 0.11 |
+| IN, wiring and junction | 142.0 and 169.3 | 217.2 | 217.0 | 0.15 |
+| X, wiring and junction | 227.6 and 245.1 | 340.4 | 340.8 | 0.39 |
+| G, wiring | 60.2 and 70.6 | 114.9 | 115.3 | 0.36 |
+| OUT, wiring | 43.6 and 48.3 | 68.9 | 68.9 | 0.07 |
+| X to VPRE | 0.21 and 6.84 | 0.19 | 0.15 | |
+| X to dio | 8.05 and 0.26 | 0.19 | 0.15 | |
+| X to vtrim | 9.23 and 5.93 | 0.22 | 0.17 | |
+| X to vsp | 22.6 and 23.1 | 20.0 | 20.1 | 0.12 |
+| IN of one half to X of the other | 0.50 and 3.11 | 0.38 | 0.30 | 0.09 |
 
-The largest remaining differences are 0.69 fF (X to VSS), 0.48 fF (X) and 0.46 fF (IN to
-VSS), and the largest coupling to a quiet or logic net is 0.43 fF (XP to BYP), all from
+The largest remaining differences are 0.69 fF (X to VSS), 0.39 fF (X) and 0.36 fF (G), and
+the largest coupling to a quiet or logic net is 0.44 fF (XP to bypb), all from
 `signoff run signoff/tia.toml`. The figures are the same at every corner, since the
 junctions of both halves scale alike.
 
@@ -236,7 +238,7 @@ drawing the check reported these nets.
 
 ### Dimensions and checks
 
-`layout/tia.py` reports 290.2 x 259.0 um (75,154 um2), of which 21,620 um2 is MIM. The first
+`layout/tia.py` reports 290.2 x 259.5 um (75,299 um2), of which 21,699 um2 is MIM. The first
 drawing was 266.9 x 206.8 um (55,200 um2). The four lines of each array, the VSS lines
 between arrays, the shield trunks and the rings account for the difference. The column and
 the trunk field leave room above them, which a later floorplan can use.
@@ -258,37 +260,44 @@ charge term of the on-state equivalent ties each path to the one before it.
 |---|---|
 | DRC, the kit's KLayout decks | no violation |
 | LVS | match |
-| Extracted wiring | 2256 fF |
-| Area (signoff) | 75,154 um2 |
+| Extracted wiring | 1973 fF |
+| Area (signoff) | 75,299 um2 |
 | Planted fault `tests/faults/rt_short.patch` | caught by lvs |
 
 | tia_ac figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| tia_droop, extracted (dB) | at least -3 | -0.38 | -1.13 | -0.04 |
-| Peak, extracted (dB) | | 0.35 | 0.42 | 0.28 |
-| Attenuation at 80 MHz, extracted (dB) | | 21.6 | 25.3 | 17.8 |
+| tia_droop, extracted (dB) | at least -3 | -0.33 | -1.10 | -0.04 |
+| Peak, extracted (dB) | | 0.37 | 0.44 | 0.30 |
+| Attenuation at 80 MHz, extracted (dB) | | 21.7 | 25.4 | 17.9 |
 
 ### Re-centring
 
-The redraw added about 120 fF of wiring to each X, 85 fF to each input, 70 fF to each G
-node (which is the input one level up) and 50 fF to each output, while the junction fix
-took about 45 fF from each X and 10 fF from each input. That moved bb's droop at slow and 85 C from -1.73 to -1.92 dB and its attenuation at
-fast and -40 C from 17.26 to 17.72 dB. The MIMs now give back what the wiring added: Cin
-units of 45.35 um (12.3 pF), CL units of 18.6 um (2.08 pF) and Co units of 11.55 um
-(0.80 pF), against 45.6, 18.9 and 11.9 um before. Both edges are back at their old margin.
+The redraw added about 105 fF of wiring to each X, 60 fF to each input, 50 fF to each G
+node (which is the input one level up) and 25 fF to each output, while the junction fix took
+about 45 fF from each X and 10 fF from each input. That moved bb's droop at slow and 85 C
+from -1.73 to -1.84 dB and its attenuation at fast and -40 C from 17.26 to 17.62 dB. The
+MIMs now give back what the wiring added: Cin units of 45.4 um (12.4 pF), CL units of
+18.65 um (2.09 pF) and Co units of 11.7 um (0.82 pF), against 45.6, 18.9 and 11.9 um
+before. Both edges are back at their old margin, 1.28 dB each.
 
 | bb figure (dB) | Limit | First drawing | Junction fix alone | Redrawn | Re-centred |
 |---|---|---|---|---|---|
-| Droop, slow | at least -3 | -1.12 | -1.10 | -1.31 | -1.15 |
-| Droop, slow at 85 C | at least -3 | -1.73 | -1.70 | -1.92 | -1.74 |
-| Attenuation at 80 MHz, fast | at least 16 | 17.95 | 17.84 | 18.41 | 17.95 |
-| Attenuation at 80 MHz, fast at -40 C | at least 16 | 17.26 | 17.15 | 17.72 | 17.26 |
-| Peak, worst of slow and fast at both ends | at most 1.5 | 0.46 | 0.45 | 0.43 | 0.42 |
+| Droop, slow | at least -3 | -1.12 | -1.10 | -1.23 | -1.12 |
+| Droop, slow at 85 C | at least -3 | -1.73 | -1.70 | -1.84 | -1.72 |
+| Attenuation at 80 MHz, fast | at least 16 | 17.95 | 17.84 | 18.31 | 17.97 |
+| Attenuation at 80 MHz, fast at -40 C | at least 16 | 17.26 | 17.15 | 17.62 | 17.28 |
+| Peak, worst of slow and fast at both ends | at most 1.5 | 0.46 | 0.45 | 0.45 | 0.45 |
 
 Each column comes from `make extract` and then `signoff sim signoff/cowbiq.toml bb
 --corner slow` and `--corner fast`, which also run each corner at -40 and 85 C for the
 project rows. The first column is commit 83249c7, the second that drawing with the new
 merge, the third the new drawing with the old MIMs.
+
+The receive run at typical (`signoff sim signoff/cowbiq.toml rx --corner tt`) gives a
+wake-up of 111.5 ns for the output CM and 174.4 ns for the tone, against 99.7 and 172.7 ns
+on the first drawing and 99.6 and 172.5 ns with the junction fix alone. The VSS shields
+load VPRE, vtrim and dio with about 45 fF each. Conversion gain (64.6 dBOhm), image
+rejection (81.6 dB) and power (3.28 mW) are unchanged.
 
 ## Running it
 
@@ -337,7 +346,7 @@ kept in `doc/design_review.rst`.
 | IREF | input | 10 uA sunk to VSS by the macro, in power-down too |
 | PD | input | power-down, high is off |
 | TMODE, INJEN, INJNEG, QSEL | input | test mode, injector on, negative test current, Q channel to the window |
-| OUTIP, OUTIN, OUTQP, OUTQN | output | baseband outputs at VCM, each for a 500 fF ADC load, from Ro (2.15 kOhm) with Co (0.80 pF of MIM and 0.10 pF of wiring) |
+| OUTIP, OUTIN, OUTQP, OUTQN | output | baseband outputs at VCM, each for a 500 fF ADC load, from Ro (2.15 kOhm) with Co (0.82 pF of MIM and 0.07 pF of wiring) |
 | CMPHI, CMPLO | output | window comparators |
 
 Each output is a passive source, Ro with Co behind the TIA, so a sampler that starts its

@@ -136,6 +136,11 @@ bench and corner that showed them; all are schematic runs unless they say otherw
 - Fix: a Metal1 frame over each ring with the cells' own inset, and a Metal2 pad at each stack.
 
 ## Filter edges moved by the redraw
-- Seen: bb's droop at slow and 85 C went from -1.73 to -1.92 dB and its attenuation at fast and -40 C from 17.26 to 17.72 dB (bb, slow and fast, redrawn channel with the old MIMs).
-- Cause: the shields and the longer, mirrored routes added about 120 fF to each X, 85 fF to each input, 70 fF to each G and 50 fF to each output.
-- Fix: Cin, CL and Co units of 45.35, 18.6 and 11.55 um (from 45.6, 18.9 and 11.9), found by a sweep of bb at slow and fast. The droop is now -1.74 dB and the attenuation 17.26 dB there.
+- Seen: bb's droop at slow and 85 C went from -1.73 to -1.84 dB and its attenuation at fast and -40 C from 17.26 to 17.62 dB (bb, slow and fast, redrawn channel with the old MIMs).
+- Cause: the shields and the longer, mirrored routes added about 105 fF to each X, 60 fF to each input, 50 fF to each G and 25 fF to each output.
+- Fix: Cin, CL and Co units of 45.4, 18.65 and 11.7 um (from 45.6, 18.9 and 11.9), found by a sweep of bb at slow and fast. The droop is now -1.72 dB and the attenuation 17.28 dB there.
+
+## Wake-up slowed by full-height trunks
+- Seen: the output CM settled 119 ns after release against 100 ns on the first drawing (rx, tt), with an overshoot of 15 mV against 7 mV 110 ns after release.
+- Cause: every trunk ran the full height of the block, which put 40 to 45 fF more on CMS, CMG and VCM and lengthened the routes of the quiet nets.
+- Fix: each trunk spans its own net's junctions, and the two trunks of a pair span the junctions of both. The output CM now settles in 111.5 ns (rx, tt).

@@ -296,8 +296,10 @@ merge, the third the new drawing with the old MIMs.
 The receive run at typical (`signoff sim signoff/cowbiq.toml rx --corner tt`) gives a
 wake-up of 111.5 ns for the output CM and 174.4 ns for the tone, against 99.7 and 172.7 ns
 on the first drawing and 99.6 and 172.5 ns with the junction fix alone. The VSS shields
-load VPRE, vtrim and dio with about 45 fF each. Conversion gain (64.6 dBOhm), image
-rejection (81.6 dB) and power (3.28 mW) are unchanged.
+load VPRE, vtrim and dio with 45 to 48 fF each, and those three capacitors added to the
+first drawing's extraction gave 109.4 ns in the same run, so they account for most of the
+change. Conversion gain (64.6 dBOhm), image rejection (81.6 dB) and power (3.28 mW) are
+unchanged.
 
 ## Running it
 

@@ -211,7 +211,7 @@ figures in the first column (the drawing of commit 83249c7 with the junction fix
 
 The largest remaining differences are 0.69 fF (X to VSS), 0.39 fF (X) and 0.36 fF (G), and
 the largest coupling to a quiet or logic net is 0.44 fF (XP to bypb), all from
-`signoff run signoff/tia.toml`. The figures are the same at every corner, since the
+`signoff run signoff/tia.toml`. The differences are the same at every corner, since the
 junctions of both halves scale alike.
 
 ### Junction areas
@@ -219,10 +219,9 @@ junctions of both halves scale alike.
 Magic gives a finger whose drain and source are one net (a shorted dummy) the area and
 perimeter of that whole net as its AS and PS. On the first drawing this put 35 um2 of
 false diffusion on XP, 46 um2 on XN and 5.5 and 8.5 um2 on INP and INN, about 45 fF on
-each X. The merge now takes each
-such finger's own two strips from the drawing (`layout/diffusion.py` finds every gate
-finger and the source and drain strips beside it, and shares a strip between two gates
-equally, as Magic and the kit's formulas do). `make extract` then checks that each net's
+each X. The merge now takes each such finger's own two strips from the drawing
+(`layout/diffusion.py` finds every gate finger and the source and drain strips beside it,
+and shares a strip between two gates equally, as Magic and the kit's formulas do). `make extract` then checks that each net's
 AD + AS and PD + PS in the merged netlist equal the source and drain diffusion drawn on
 that net (`layout/check_junctions.py`, to 0.1 %), and stops if one does not. On the first
 drawing the check reported these nets.

@@ -10,8 +10,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 OUTPUT = "build/gds/tia.gds"
 
 # SIZES (spice/tia.spice)
-HEADER_FINGERS = 41          # xhdr
-TRIM_FINGERS = 7             # xtrim
+HEADER_FINGERS = 28          # xhdr
+TRIM_FINGERS = 20            # xtrim
 HEADER_FINGER_W = 3.0
 VSP_PULL_W = 0.5             # xvsp
 INV_FINGERS = 24             # each inverter device of each half, even
@@ -25,7 +25,7 @@ CLAMP_W = 1.0                # xclmp, xclmn
 RT_W, RT_L = 1.0, 19.0
 RO_W, RO_L = 1.0, 8.25
 RCM_W, RCM_L = 0.5, 195.0
-CMFB_N_W, CMFB_P_W, CMFB_L = 1.0, 4.0, 1.0   # xm1 xm2, xm3 xm4
+CMFB_N_W, CMFB_P_W, CMFB_L = 1.0, 4.0, 3.0   # xm1 xm2, xm3 xm4
 DIO_PULL_W = 0.5             # xdio
 BYP_INV_P_W, BYP_INV_N_W = 2.0, 1.0          # xbi1, xbi2
 TRIM_GATE_N_W, TRIM_GATE_P_W = 2.0, 2.0      # xtgn, xtgp

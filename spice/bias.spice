@@ -48,12 +48,14 @@ xcc VCM VSS cap_cmim w=10u l=10u                         ; holds VCM against gat
 xd3 VCM PDI VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * HEADER PRESET REPLICA
-* One finger of each TIA half device under one of the 48 channel header fingers.
+* Eight fingers of each TIA half device under eight header fingers, a sixth of a channel.
 * The loop holds the replica output at VCM, so VPRE is the header gate that a channel
-* needs at this corner, with its trim fingers at VPRE too.
-xhr vspr VPRE VDD  VDD  sg13_lv_pmos w=3u l=0.13u
-xpr rx   rx   vspr vspr sg13_lv_pmos w=9u l=0.5u
-xnr rx   rx   VSS  VSS  sg13_lv_nmos w=1.4u l=0.5u
+* needs at this corner, with its trim fingers at VPRE too. With a single finger of each,
+* the trim range left at balance spread by 9.5 % of the channel current at one sigma at
+* slow, more than the trim could take up.
+xhr vspr VPRE VDD  VDD  sg13_lv_pmos w=24u l=0.13u ng=8
+xpr rx   rx   vspr vspr sg13_lv_pmos w=72u l=0.5u ng=8
+xnr rx   rx   VSS  VSS  sg13_lv_nmos w=11.2u l=0.5u ng=8
 xa  da   rx   VSS VSS sg13_lv_nmos w=8u l=1u           ; tail-less pair, biased by the VCM density
 xb  VPRE VCM  VSS VSS sg13_lv_nmos w=8u l=1u           ; about 25 uA, slews VPRE in 30 ns at wake-up
 xpa da   da   VDD VDD sg13_lv_pmos w=32u l=1u           ; mirror load, 1u for gain

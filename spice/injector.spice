@@ -32,9 +32,9 @@ xfwdinv_p fwd fwd_b VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * BIAS
 * The NMOS gates stay on VNREF at all times, which IREF keeps alive, and the
-* drain is switched instead. With TEN low pbias drifts up to where pdiode
-* carries only the leakage of pref_sw. The input switches are off by then, so
-* pbias needs no pull-up.
+* drain is switched instead. With TEN low xpoff holds pbias at VDD. Left to the
+* leakage of pref_sw it kept the receive-mode operating point from converging at
+* slow in some mismatch samples.
 * three units, so pbias slews 3x faster when TEN rises
 xpref_lo pref_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u m=3
 xpref_hi pref_drain VNREF pref_mid VSS sg13_lv_nmos w=64u l=1u ng=8 m=3
@@ -42,6 +42,7 @@ xpref_hi pref_drain VNREF pref_mid VSS sg13_lv_nmos w=64u l=1u ng=8 m=3
 xpref_sw pbias TEN pref_drain VSS sg13_lv_nmos w=8u l=0.13u
 * 64 um2 a unit for 0.25% sigma per device, Vsg 0.64 V at slow leaves 0.45 V for the sources
 xpdiode pbias pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=2 m=3
+xpoff pbias TEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * CURRENTS
 * One 3x IREF source and one 3x IREF sink a channel, steered to P or N.

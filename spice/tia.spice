@@ -1,8 +1,8 @@
 .subckt tia VDD VSS INP INN GP GN XP XN OUTP OUTN CMS CMG VCM VPRE PD PDB BYP
 
 * SUPPLY HEADER
-xhdr  vsp VPRE  VDD VDD sg13_lv_pmos w=123u l=0.13u ng=41 ; 41 of 48 header fingers, triode at slow
-xtrim vsp vtrim VDD VDD sg13_lv_pmos w=21u l=0.13u ng=7   ; 7 of 48, the CMFB trims +-15 %
+xhdr  vsp VPRE  VDD VDD sg13_lv_pmos w=84u l=0.13u ng=28  ; 28 of 48 header fingers, triode at slow
+xtrim vsp vtrim VDD VDD sg13_lv_pmos w=60u l=0.13u ng=20  ; 20 of 48, can still shed about 30 % at balance
 xvsp  vsp PD    VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; defines vsp in power-down
 
 * P HALF
@@ -38,11 +38,13 @@ xrcn XN CMS VSS rppd w=0.5u l=195u
 * CMFB AMPLIFIER
 * GP, GN and CMG are the amplifier inputs, wired to INP, INN and CMS one level up, so a
 * testbench can break each loop there.
-* The pair has no tail: both gates sit at VCM, so the VCM density sets its current.
-xm1 dio   CMG VSS VSS sg13_lv_nmos w=1u l=1u
-xm2 vtrim VCM VSS VSS sg13_lv_nmos w=1u l=1u
-xm3 dio   dio VDD VDD sg13_lv_pmos w=4u l=1u
-xm4 vtrim dio VDD VDD sg13_lv_pmos w=4u l=1u
+* The pair has no tail: both gates sit at VCM, so the VCM density sets its current. At
+* L = 3 um that is a third of what 1 um gave, which keeps the CM crossover near 2 MHz
+* against the wide trim.
+xm1 dio   CMG VSS VSS sg13_lv_nmos w=1u l=3u
+xm2 vtrim VCM VSS VSS sg13_lv_nmos w=1u l=3u
+xm3 dio   dio VDD VDD sg13_lv_pmos w=4u l=3u
+xm4 vtrim dio VDD VDD sg13_lv_pmos w=4u l=3u
 xdio dio PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u        ; defines dio in power-down
 xcc vtrim VDD cap_cmim w=36.5u l=36.5u                  ; 2p, CM crossover well below the TIA poles
 

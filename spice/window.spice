@@ -66,6 +66,22 @@ xsrc_ip ip_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_in in_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_qp qp_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_qn qn_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+* A sink under each string returns its IREF to VSS, so the strings don't load the TIA
+* outputs in common mode and the CM trim sits where it does in receive mode. The switch
+* is on the output side, so an output sees only its drain in receive mode.
+xsink_ip_sw OUTIP TEN sink_ip VSS sg13_lv_nmos w=2u l=0.13u
+xsink_in_sw OUTIN TEN sink_in VSS sg13_lv_nmos w=2u l=0.13u
+xsink_qp_sw OUTQP TEN sink_qp VSS sg13_lv_nmos w=2u l=0.13u
+xsink_qn_sw OUTQN TEN sink_qn VSS sg13_lv_nmos w=2u l=0.13u
+xsink_ip_hi sink_ip VNREF sink_ip_mid VSS sg13_lv_nmos w=64u l=1u ng=8
+xsink_in_hi sink_in VNREF sink_in_mid VSS sg13_lv_nmos w=64u l=1u ng=8
+xsink_qp_hi sink_qp VNREF sink_qp_mid VSS sg13_lv_nmos w=64u l=1u ng=8
+xsink_qn_hi sink_qn VNREF sink_qn_mid VSS sg13_lv_nmos w=64u l=1u ng=8
+xsink_ip_lo sink_ip_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u
+xsink_in_lo sink_in_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u
+xsink_qp_lo sink_qp_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u
+xsink_qn_lo sink_qn_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u
+
 * 8.75 and 5.16 units of 1u by 9.5u in one instance each, for the test-mode
 * transimpedance of 9.28k at 30 uA. The edges sit 0.045 dB above centre at tt,
 * because slow reads about 0.05 dB lower than tt and fast 0.01 dB higher, so slow

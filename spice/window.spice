@@ -42,6 +42,8 @@ xseli_p1 sel_i_b sel_q_b VDD VDD sg13_lv_pmos w=1u l=0.13u
 xseli_p2 sel_i_b TEN VDD VDD sg13_lv_pmos w=1u l=0.13u
 xneginv_n injnegb INJNEG VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xneginv_p injnegb INJNEG VDD VDD sg13_lv_pmos w=1u l=0.13u
+xteninv_n tenb TEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xteninv_p tenb TEN VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * BIAS
 * The NMOS gates stay on VNREF, which IREF keeps alive, and the drain is
@@ -66,22 +68,6 @@ xsrc_ip ip_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_in in_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_qp qp_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
 xsrc_qn qn_hi pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
-* A sink under each string returns its IREF to VSS, so the strings don't load the TIA
-* outputs in common mode and the CM trim sits where it does in receive mode. The switch
-* is on the output side, so an output sees only its drain in receive mode.
-xsink_ip_sw OUTIP TEN sink_ip VSS sg13_lv_nmos w=2u l=0.13u
-xsink_in_sw OUTIN TEN sink_in VSS sg13_lv_nmos w=2u l=0.13u
-xsink_qp_sw OUTQP TEN sink_qp VSS sg13_lv_nmos w=2u l=0.13u
-xsink_qn_sw OUTQN TEN sink_qn VSS sg13_lv_nmos w=2u l=0.13u
-xsink_ip_hi sink_ip VNREF sink_ip_mid VSS sg13_lv_nmos w=64u l=1u ng=8
-xsink_in_hi sink_in VNREF sink_in_mid VSS sg13_lv_nmos w=64u l=1u ng=8
-xsink_qp_hi sink_qp VNREF sink_qp_mid VSS sg13_lv_nmos w=64u l=1u ng=8
-xsink_qn_hi sink_qn VNREF sink_qn_mid VSS sg13_lv_nmos w=64u l=1u ng=8
-xsink_ip_lo sink_ip_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u
-xsink_in_lo sink_in_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u
-xsink_qp_lo sink_qp_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u
-xsink_qn_lo sink_qn_mid VNREF VSS VSS sg13_lv_nmos w=8u l=8u
-
 * 8.75 and 5.16 units of 1u by 9.5u in one instance each, for the test-mode
 * transimpedance of 9.28k at 30 uA. The edges sit 0.045 dB above centre at tt,
 * because slow reads about 0.05 dB lower than tt and fast 0.01 dB higher, so slow
@@ -95,6 +81,30 @@ xlo_qp OUTQP qp_lo VSS rppd w=1u l=85.21u
 xhi_qp qp_lo qp_hi VSS rppd w=1u l=50.13u
 xlo_qn OUTQN qn_lo VSS rppd w=1u l=85.21u
 xhi_qn qn_lo qn_hi VSS rppd w=1u l=50.13u
+
+* SINKS
+* A sink under each string returns its IREF to VSS, so the strings don't load the TIA
+* outputs in common mode and the CM trim sits where it does in receive mode. The switch
+* is on the output side, so an output sees only its drain in receive mode.
+* The sinks mirror a diode of their own, fed by a fifth source unit. On VNREF their
+* gates slowed the injector's recovery, so It read 2.3 % higher at the first sample at
+* fast than without sinks, which moved both edges 0.2 dB down.
+xsbias_src sbias pbias VDD VDD sg13_lv_pmos w=32u l=8u ng=4
+xsbias_hi sbias sbias sbias_mid VSS sg13_lv_nmos w=64u l=1u ng=8
+xsbias_lo sbias_mid sbias VSS VSS sg13_lv_nmos w=8u l=8u
+xsbias_off sbias tenb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xsink_ip_sw OUTIP TEN sink_ip VSS sg13_lv_nmos w=2u l=0.13u
+xsink_in_sw OUTIN TEN sink_in VSS sg13_lv_nmos w=2u l=0.13u
+xsink_qp_sw OUTQP TEN sink_qp VSS sg13_lv_nmos w=2u l=0.13u
+xsink_qn_sw OUTQN TEN sink_qn VSS sg13_lv_nmos w=2u l=0.13u
+xsink_ip_hi sink_ip sbias sink_ip_mid VSS sg13_lv_nmos w=64u l=1u ng=8
+xsink_in_hi sink_in sbias sink_in_mid VSS sg13_lv_nmos w=64u l=1u ng=8
+xsink_qp_hi sink_qp sbias sink_qp_mid VSS sg13_lv_nmos w=64u l=1u ng=8
+xsink_qn_hi sink_qn sbias sink_qn_mid VSS sg13_lv_nmos w=64u l=1u ng=8
+xsink_ip_lo sink_ip_mid sbias VSS VSS sg13_lv_nmos w=8u l=8u
+xsink_in_lo sink_in_mid sbias VSS VSS sg13_lv_nmos w=8u l=8u
+xsink_qp_lo sink_qp_mid sbias VSS VSS sg13_lv_nmos w=8u l=8u
+xsink_qn_lo sink_qn_mid sbias VSS VSS sg13_lv_nmos w=8u l=8u
 
 * MUX
 * PMOS pass devices into comparator gates only, so no DC flows through them.

@@ -109,3 +109,33 @@ bench and corner that showed them; all are schematic runs unless they say otherw
 - Seen: with the sequencer in the selftest bench through d_cosim, the dead-part repeat after `alterparam` and `reset` reported "mismatched counts 2/0" and hung (selftest at tt, signoff sim).
 - Cause: d_cosim does not survive ngspice's reset, so the Icarus side of the second transient never started.
 - Fix: one transient of 11.2 us holds the sequencer's run on the live part, the edge sweep with the controls taken from the bench through a B-source mux, and a second run of the sequencer with PD high. A missing seq.vvp also hangs d_cosim, so the deck compiles it first and quits with an error if the compile fails.
+
+## Receive-mode operating point lost over mismatch at slow
+- Seen: offset_mv = 999 in 3 of 20 samples at slow (`signoff sim signoff/cowbiq.toml match --corner slow --samples 20`, before the change below). Every Newton, gmin and source stepping failed, and the transient fallback left the TIA outputs 0.2 V above their inputs with the 10 nF Norton returns still uncharged.
+- Cause: with TEN low the injector's PMOS bias node was held only by the leakage of its switched mirror, a nearly floating node in the receive-mode operating point.
+- Fix: a 0.5 um PMOS pull-up on that node, gated by TEN, as the window already had. One of the failing samples then converged at once by gmin stepping, and none of the 100 samples run since failed (match at tt, slow and fast and at the other temperature ends).
+
+## CM trim out of range over mismatch
+- Seen: with the trim range as a figure (match, slow, 20 samples, the 17 whose operating point converged), what the trim could still shed in receive mode spread from -12.7 to 17.7 % of the channel current, 2.6 % on average with 9.7 % at one sigma, and it was negative in 7 samples (11 in test mode), where the CM loop can't reach VCM.
+- Cause: seven of the 48 header fingers were trim, which carried 15.4 uA of 299 uA at slow (a schematic operating point), so the trim could shed about 5 %. The replica was one finger of each channel device, whose current spread by about 8 % at one sigma. The preset amplifier's two sides also sit at unequal drain voltages, which put the replica output 4.9 to 9.1 mV above VCM at the three corners, so the replica ran 4 to 8 % above a channel finger and the trim had to shed that as well.
+- Fix: 20 of the 48 fingers are trim and the replica is eight fingers of each device. The range left then has a mean of 28.7 % and 4.8 % at one sigma at slow, so mean less 3 sigma is 14.3 % there, 22.6 % at tt and 21.4 % at fast (rows trim_rx and trim_test, at least 10 %).
+
+## Test-mode CM loop dead at slow
+- Seen: in test mode the CM loop gain was -8.8 dB at 10 kHz at slow, with no crossover (stab with its test-mode pass, slow, extracted channel, before the change), against 10.9 dB in receive mode.
+- Cause: each window string sources IREF into a TIA output, so each channel's trim shed 20 uA in test mode and was left carrying 4.2 uA, about a third of its receive-mode gm.
+- Fix: an NMOS sink under each string (a self-cascode mirror behind a TEN switch) returns the string current to VSS. Both modes now hold the trim at the same point: trim_test reads within 0.2 % of trim_rx in every sample, and the test-mode CM loop gain is 20.3 to 24.8 dB at 10 kHz. At fast, where the low output sits lowest (0.26 V with the test current on), its sink still takes 9.8 uA against the string's 10.2 uA (a schematic operating point).
+
+## Wider trim took a test-mode half under 45 degrees
+- Seen: with 28 of 48 fingers as trim and the CMFB amplifier as it was, the Q channel's N half broken alone in test mode had 44.9 degrees at tt, and the receive-mode CM crossover rose to 9 to 12 MHz with 72 to 78 degrees of margin (stab, schematic, tt and fast).
+- Cause: four times the trim gm raised the CM crossover to within a factor of two of the TIA's, and a half broken alone sees the CM loop through the shared header.
+- Fix: 20 fingers of trim and the CMFB pair and mirror at L = 3 um, which runs the pair at a third of its current. The receive-mode CM crossover is 1.3 to 2.0 MHz with 89 to 97 degrees, and the test-mode halves have 51 to 56 degrees (stab, extracted, tt, slow and fast).
+
+## Trim bench lost a test-mode operating point
+- Seen: at slow, sample 20, the test-mode run that turns both channels off to read their supply current failed every method, and the error voided the sample (match, slow, 20 samples, schematic).
+- Cause: with the window strings on and the channels pulled to VSS, that operating point is far from anything the circuit sees, and the first version of the bench ran it in both modes.
+- Fix: the channel current is read once, in receive mode, and both modes' trim figures are percentages of it. The bench also skips Newton's first 1000 iterations (noopiter), which failed at every operating point and took two thirds of its time; gmin stepping finds the same points, and a sample at slow took 12 s instead of 32 s (ngspice alone on one run folder).
+
+## Window sinks moved the self-test edges
+- Seen: with the sinks' gates on VNREF, both edges read 0.08 dB lower at tt and 0.20 dB lower at fast than without sinks (selftest, `--samples 0`, tt and fast). Sinks left on all the time, with no switch, still moved them 0.06 and 0.14 dB, and sinks a sixteenth the size did not copy IREF (4 to 7 uA).
+- Cause: the edges are referred to It as read at the first sample, 800 ns after INJEN rises, while the injector is still recovering from its own kick on VNREF. The four sinks added about 4 pF of gate to VNREF and slowed that recovery, so It read 0.8 % high at tt and 2.3 % at fast.
+- Fix: the sinks mirror a diode of their own, fed from the window's PMOS bias by a fifth source unit, and a TEN inverter pulls that diode down in receive mode. The edges then read within 0.003 dB of the window without sinks at tt and fast, and the sinks take 9.9 uA at slow and fast with the test current on (schematic operating points).

@@ -63,11 +63,12 @@ selftest-corners: extract
 # The receive run with the release detector held off (tests/cases/detector_off.patch on a
 # copy in build/backup), so that the watchdog alone ends the RT bypass, at tt, slow and fast.
 # It runs to 1 us, so that the settled window of the last 300 ns starts after the bypass
-# opens at slow.
+# opens at slow, and the copy gives rx 60 minutes for it.
 wake-backup:
 	rm -rf build/backup && mkdir -p build/backup
 	git ls-files -z | xargs -0 cp --parents -t build/backup
 	cd build/backup && patch -p1 < tests/cases/detector_off.patch && $(MAKE) extract
+	sed -i '/^name = "rx"$$/,/^minutes/ s/^minutes = .*/minutes = 60/' build/backup/signoff/cowbiq.toml
 	cd build/backup && signoff sim $(CONFIG) rx --corner tt,slow,fast --at tstop=1u -j 3 --out build/rx
 	grep -h "wake_" build/backup/build/rx/spec/table.md
 

@@ -120,12 +120,12 @@ echo "offset_mv = $offset"
 * TRIM RANGE
 * For each mode, from that mode's operating point above. The channel current is half of
 * what both channels stop drawing from VDD in receive mode when their amplifier inputs are
-* pulled to VDD, and both modes' figures are percentages of it. Then each CM loop is opened at CMG and its amplifier input driven to a rail, which sends
-* the trim gate to that end of its range, and sources hold all four X nodes at VCM. What a
-* channel's sources must supply there is the trim range left in that direction: current
-* into X with the trim off is what it can still shed, current out of X with the trim fully
-* on is what it can still add. Both are linear in mismatch and go negative once the trim
-* can't reach VCM.
+* pulled to VDD, and both modes' figures are percentages of it. Then each CM loop is
+* opened at CMG and its amplifier input driven to a rail, which sends the trim gate to that
+* end of its range, and sources hold all four X nodes at VCM. What a channel's sources
+* must supply there is the trim range left in that direction. Current into X with the trim
+* off is what it can still shed, and current out of X with the trim fully on is what it
+* can still add. Both are linear in mismatch and go negative once the trim can't reach VCM.
 foreach mode 0 1
   if $mode = 1
     * test mode, injector off: the mixer is open, so the switches are held off too

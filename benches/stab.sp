@@ -55,8 +55,8 @@ print tia_in_err_mv out_cm_err_mv
 * channel): each half alone and each channel's CM loop. Every other loop stays closed.
 set test_tia_pm = 999
 set test_cm_pm = 999
-* 1 tia, 2 and 3 the CM loops of I and Q; test mode from 4: halves IP, IN, QP, QN, then
-* the CM loops of I and Q
+* Loops by number: 1 the I channel's differential loop, 2 and 3 the CM loops of I and Q,
+* then in test mode 4 to 7 the halves IP, IN, QP and QN and 8 and 9 the CM loops.
 foreach loop 1 2 3 4 5 6 7 8 9
   if $loop = 4
     alterparam tmode=1

@@ -56,10 +56,13 @@ xd3 VCM PDI VSS VSS sg13_lv_nmos w=1u l=0.13u
 xhr vspr VPRE VDD  VDD  sg13_lv_pmos w=24u l=0.13u ng=8
 xpr rx   rx   vspr vspr sg13_lv_pmos w=72u l=0.5u ng=8
 xnr rx   rx   VSS  VSS  sg13_lv_nmos w=11.2u l=0.5u ng=8
-xa  da   rx   VSS VSS sg13_lv_nmos w=8u l=1u           ; tail-less pair, biased by the VCM density
-xb  VPRE VCM  VSS VSS sg13_lv_nmos w=8u l=1u           ; about 25 uA, slews VPRE in 30 ns at wake-up
-xpa da   da   VDD VDD sg13_lv_pmos w=32u l=1u           ; mirror load, 1u for gain
-xpb VPRE da   VDD VDD sg13_lv_pmos w=32u l=1u
+* The amplifier pulls VPRE and, through the trim gates, both CMFB capacitors down at
+* wake-up. It has two fingers a device: with one, the preset settled 20 to 30 ns later once
+* the trim was 20 fingers and its slower CMFB pair no longer helped.
+xa  da   rx   VSS VSS sg13_lv_nmos w=16u l=1u ng=2      ; tail-less pair, biased by the VCM density
+xb  VPRE VCM  VSS VSS sg13_lv_nmos w=16u l=1u ng=2      ; 115 uA at tt
+xpa da   da   VDD VDD sg13_lv_pmos w=64u l=1u ng=2      ; mirror load, 1u for gain
+xpb VPRE da   VDD VDD sg13_lv_pmos w=64u l=1u ng=2
 xcp VPRE VDD cap_cmim w=30u l=30u                        ; dominant pole of the preset loop
 xd4 VPRE PDB VDD VDD sg13_lv_pmos w=1u l=0.13u
 xd7 vspr PDI VSS VSS sg13_lv_nmos w=0.5u l=0.13u         ; replica nodes defined in power-down

@@ -43,6 +43,69 @@ capacitor at RF, which also charges to VCM after a power-down, draw its current 
 inverters instead of through RT. A latch holds the release until the next power-down, and
 a watchdog of about 300 ns opens the bypass should the detector never trip.
 
+## Common-mode trim
+
+Each channel's header is 48 fingers shared by both halves: 28 take VPRE from the replica in
+the bias block and 20, the trim, take the CMFB amplifier's output. The replica is eight
+fingers of each channel device under eight header fingers, and its loop holds its output
+at VCM, so VPRE is the gate that a channel needs at its corner. The trim takes up the rest:
+mismatch, the channel's own and the replica's, and the replica amplifier's offset, which
+puts its output 5 to 9 mV above VCM over the corners and asks the trim to shed 4 to 8 % of
+the channel current. The CMFB pair and mirror are 3 um long, which keeps the CM crossover
+at 1.3 to 2.0 MHz in receive mode against the wide trim.
+
+In test mode each window string sources IREF into a TIA output. A switched sink under each
+string returns it to VSS, so the trim sits where it does in receive mode. The sinks mirror
+a diode of their own, fed by a fifth unit of the window's PMOS bias, because on VNREF their
+gates slowed the injector's settling and moved both self-test edges down (failures).
+
+The match bench measures the trim range left at balance, in receive mode and in test mode
+with the injector off. The CM loop is opened at the amplifier input, which is driven to a
+rail to send the trim to one end of its range, and sources hold all four TIA outputs at
+VCM. What a channel's sources must supply there is what the trim can still shed (trim off)
+or still add (trim fully on), in percent of the channel current (half of what both
+channels draw from VDD in receive mode). The figure is the smaller direction of the worse
+channel. It is linear in mismatch and goes negative on a part whose trim can't reach VCM,
+so rows trim_rx and trim_test hold mean less 3 sigma of 20 samples at tt, slow and fast,
+where the worst of 20 draws lies only near 1.9 sigma. Shedding is always the limiting
+direction, since fully on the trim could still add 140 % or more.
+
+| Trim range left (%) | tt | slow | fast | slow, 85 C | fast, -40 C |
+|---|---|---|---|---|---|
+| Receive mode, mean | 31.1 | 28.7 | 30.8 | 30.3 | 30.3 |
+| Receive mode, sigma | 2.85 | 4.80 | 3.12 | 2.81 | 3.71 |
+| Receive mode, mean less 3 sigma (at least 10) | 22.6 | 14.3 | 21.4 | 21.9 | 19.2 |
+| Test mode, mean less 3 sigma (at least 10) | 22.6 | 14.3 | 21.5 | 22.0 | 19.2 |
+
+The 10 % that the rows ask for keeps the trim conducting. With 62 uA forced into the I
+channel's outputs at slow, which leaves it 10 % to shed, its CM loop still had 22.7 dB of
+gain at 10 kHz, against 27.7 dB at balance (stab's loops at slow with that current added,
+a scratch copy of the bench). The same figure with the trim's gate tied to VDD reads
+-49 % (match at tt, nominal, a patched scratch copy).
+
+stab breaks nine loops at every corner. In receive mode these are the I channel's
+differential loop (row tia_pm) and each channel's CM loop (cmfb_pm for I, cmfb_q_pm for Q).
+In test mode, with the mixer open and the injector and window on, each of the four halves
+is broken alone (tia_pm_test holds the least margin) and each channel's CM loop
+(cmfb_pm_test). A half broken alone sits near 0 dB below a few MHz, where the CM loop
+takes up its common-mode part, so every margin is the least over all 0 dB crossings, and a
+loop that never reaches 0 dB fails.
+
+| stab, extracted channel | tt | slow | fast | slow, 85 C | fast, -40 C |
+|---|---|---|---|---|---|
+| TIA loop margin, receive, I differential (deg) | 76.2 | 75.6 | 76.4 | 80.3 | 72.4 |
+| CM loop margin, receive, I and Q (deg) | 93.3, 90.8 | 97.0, 94.9 | 91.9, 89.4 | 95.8, 94.1 | 91.3, 88.0 |
+| CM loop gain at 10 kHz, receive, I and Q (dB) | 31.1 | 27.7 | 31.3 | 28.3 | 32.2 |
+| TIA loop margin, test, least of four halves (deg) | 52.6 | 51.2 | 55.6 | 54.5 | 51.6 |
+| CM loop margin, test, worse of I and Q (deg) | 100.4 | 102.3 | 98.7 | 100.3 | 100.9 |
+| CM loop gain at 10 kHz, test, I and Q (dB) | 24.2 | 20.3 | 24.8 | 21.1 | 25.7 |
+
+Both channels give the same CM loop gain to 0.01 dB. These come from
+`signoff sim signoff/cowbiq.toml stab --corner tt,slow,fast` and the same at slow with
+`--at temp=85` and at fast with `--at temp=-40`, and the trim figures from `match` the same
+way with `--samples 20`. Before this change the test-mode CM loop had -8.8 dB at 10 kHz
+at slow and regulated nothing.
+
 ## Results
 
 The figures below come from one CI run of the test command on a clean clone
@@ -54,6 +117,13 @@ Self-test edges are mean plus and minus 3 sigma of 20 mismatch samples at tt, ea
 referred to the datasheet transimpedance of its corner; the slow and fast columns of the
 self-test come from `make selftest-corners` on the same design and extraction. Margin is
 the worst distance to the limit, with the stretch goal's in parentheses.
+
+The CM trim was re-sized after that run (see Common-mode trim). The loop margins, wake-up,
+power and self-test rows, and the mismatch and test-mode rows of the second table, come
+from `signoff sim signoff/cowbiq.toml BENCH` runs of the re-sized design with the channel
+extracted the same way, at the corners and sample counts that the rows name. bb and noise
+were rerun on it too and moved by at most 0.06 dB, so their rows keep the CI run's
+figures. The model bench, the sequencer's benches and the flow were not rerun.
 
 | Figure | Limit | tt | slow | fast | Margin |
 |---|---|---|---|---|---|
@@ -67,8 +137,8 @@ the worst distance to the limit, with the stretch goal's in parentheses.
 | Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 173 | 235 | 131 | 265 (15) |
 | Active power (mW) | at most 8 at tt | 3.28 | | | 4.72 |
 | Power-down current (uA) | at most 10 at fast | | | 2.22 | 7.78 |
-| TIA loop phase margin (deg) | at least 45 | 75.9 | 75.5 | 75.9 | 30.5 |
-| CM loop phase margin (deg) | at least 45 | 105.4 | 111.9 | 104.4 | 59.4 |
+| TIA loop phase margin (deg) | at least 45 | 76.2 | 75.6 | 76.4 | 30.6 |
+| CM loop phase margin (deg) | at least 45 | 93.3 | 97.0 | 91.9 | 46.9 |
 | Bias start-up (ns) | at most 500 | 21.0 | 26.8 | 12.9 | 473 |
 | Self-test upper edge, 3 sigma (dB) | 1.5 to 2.5 | 1.90 to 2.15 | 1.87 to 2.12 | 1.88 to 2.14 | 0.35 |
 | Self-test lower edge, 3 sigma (dB) | -2.5 to -1.5 | -2.13 to -1.83 | -2.17 to -1.89 | -2.14 to -1.83 | 0.33 |
@@ -79,20 +149,26 @@ the worst distance to the limit, with the stretch goal's in parentheses.
 | Sequencer route violations, OpenROAD flow | 0 | 0 | | | |
 | Sequencer setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 39.14 and 0.115 | | | 0.115 |
 
-The project's own rows, from the same run:
+The project's own rows:
 
 | Figure | Limit | Where | Worst | Margin |
 |---|---|---|---|---|
 | Baseband peak at both temperature ends (dB) | at most 1.5 | slow and fast, -40 and 85 C | 0.46 (slow, -40 C) | 1.04 |
 | Baseband droop at both temperature ends (dB) | at least -3 | slow and fast, -40 and 85 C | -1.73 (slow, 85 C) | 1.27 |
 | Attenuation at 80 MHz at both temperature ends (dB) | at least 16 | slow and fast, -40 and 85 C | 17.26 (fast, -40 C) | 1.26 |
-| Image rejection over mismatch, on-state equivalent at 10 MHz, worse sideband (dB) | at least 30 | 20 samples at tt | 45.2 | 15.2 |
-| Receive-mode differential output offset, worse of I and Q (mV) | at most 10 | 20 samples at tt | 6.55 | 3.45 |
-| Test-mode offset at the window inputs, worse of I and Q (mV) | at most 6 | 20 samples at tt | 2.15 | 3.85 |
+| Image rejection over mismatch, on-state equivalent at 10 MHz, worse sideband (dB) | at least 30 | 20 samples at tt, slow and fast | 42.0 (slow) | 12.0 |
+| Receive-mode differential output offset, worse of I and Q (mV) | at most 10 | 20 samples at tt, slow and fast | 8.50 (slow) | 1.50 |
+| Test-mode offset at the window inputs, worse of I and Q (mV) | at most 6 | 20 samples at tt, slow and fast | 1.78 (slow) | 4.22 |
+| Trim range left in receive mode, mean less 3 sigma (%) | at least 10 | 20 samples at tt, slow and fast | 14.3 (slow) | 4.3 |
+| Trim range left in test mode, mean less 3 sigma (%) | at least 10 | 20 samples at tt, slow and fast | 14.3 (slow) | 4.3 |
+| CM loop phase margin of the Q channel (deg) | at least 45 | tt, slow and fast | 89.4 (fast) | 44.4 |
+| TIA loop phase margin in test mode, least of the four halves (deg) | at least 45 | tt, slow and fast | 51.2 (slow) | 6.2 |
+| CM loop phase margin in test mode, worse of I and Q (deg) | at least 45 | tt, slow and fast | 98.7 (fast) | 53.7 |
 | Self-test fails a part held in power-down | every sample | 20 samples at tt | 20 of 20 | |
 
-Beside its rows stab prints the TIA loop gain at 10 kHz (11.4 to 11.5 dB at tt, slow and fast)
-and a half's input impedance at 1 MHz (294 to 318 ohm), against the RF node's 1.72 kOhm. The
+Beside its rows stab prints the TIA loop gain at 10 kHz (11.4 to 11.5 dB at tt, slow and fast),
+the CM loop gains (Common-mode trim) and a half's input impedance at 1 MHz (293 to 317 ohm),
+against the RF node's 1.72 kOhm. The
 model also agrees with the transistors on the sideband (Q ahead of I by 89.8 to 90.0 degrees
 above the LO and by -90.1 to -90.3 below, row model_sideband). The self-test runs the sequencer
 in the loop; its slow and fast columns come from `make selftest-corners` (20 samples at each,

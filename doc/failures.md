@@ -139,3 +139,8 @@ bench and corner that showed them; all are schematic runs unless they say otherw
 - Seen: with the sinks' gates on VNREF, both edges read 0.08 dB lower at tt and 0.20 dB lower at fast than without sinks (selftest, `--samples 0`, tt and fast). Sinks left on all the time, with no switch, still moved them 0.06 and 0.14 dB, and sinks a sixteenth the size did not copy IREF (4 to 7 uA).
 - Cause: the edges are referred to It as read at the first sample, 800 ns after INJEN rises, while the injector is still recovering from its own kick on VNREF. The four sinks added about 4 pF of gate to VNREF and slowed that recovery, so It read 0.8 % high at tt and 2.3 % at fast.
 - Fix: the sinks mirror a diode of their own, fed from the window's PMOS bias by a fifth source unit, and a TEN inverter pulls that diode down in receive mode. The edges then read within 0.003 dB of the window without sinks at tt and fast, and the sinks take 9.9 uA at slow and fast with the test current on (schematic operating points).
+
+## Wake-up slower with the wide trim
+- Seen: after the trim change, wake_cm rose from 100 to 135 ns at tt and from 124 to 157 ns at slow, and wake_tone at slow from 235 to 265 ns, over the 250 ns stretch goal (rx, tt and slow, extracted).
+- Cause: at power-down release VPRE and, through the trim gates, both CMFB capacitors start at VDD and are pulled down by the preset amplifier. The CMFB pair used to help pull its capacitor down, and at L = 3 um it carries a third of the current it did. VPRE then reached its final value 20 to 30 ns later, the channels charged later in the bypass, and they arrived while VPRE was still below its final value, 8 to 11 mV above their settled common mode.
+- Fix: the preset amplifier's four devices have two fingers each, twice the current at the same density and so the same offset. On a 300 ns scratch copy of the receive bench the common mode then settled within 10 mV 73 ns after release at tt (127 ns before the fix, 82 ns for the design before the trim change) and 130 ns at slow (159 and 127 ns).

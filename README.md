@@ -72,10 +72,10 @@ direction, since fully on the trim could still add 140 % or more.
 
 | Trim range left (%) | tt | slow | fast | slow, 85 C | fast, -40 C |
 |---|---|---|---|---|---|
-| Receive mode, mean | 31.1 | 28.7 | 30.8 | 30.3 | 30.3 |
-| Receive mode, sigma | 2.85 | 4.80 | 3.12 | 2.81 | 3.71 |
-| Receive mode, mean less 3 sigma (at least 10) | 22.6 | 14.3 | 21.4 | 21.9 | 19.2 |
-| Test mode, mean less 3 sigma (at least 10) | 22.6 | 14.3 | 21.5 | 22.0 | 19.2 |
+| Receive mode, mean | 31.6 | 29.7 | 31.1 | 30.8 | 30.9 |
+| Receive mode, sigma | 2.38 | 3.83 | 2.88 | 2.27 | 3.12 |
+| Receive mode, mean less 3 sigma (at least 10) | 24.5 | 18.2 | 22.5 | 24.0 | 21.6 |
+| Test mode, mean less 3 sigma (at least 10) | 24.5 | 18.2 | 22.6 | 24.1 | 21.6 |
 
 The 10 % that the rows ask for keeps the trim conducting. With 62 uA forced into the I
 channel's outputs at slow, which leaves it 10 % to shed, its CM loop still had 22.7 dB of
@@ -93,10 +93,10 @@ loop that never reaches 0 dB fails.
 
 | stab, extracted channel | tt | slow | fast | slow, 85 C | fast, -40 C |
 |---|---|---|---|---|---|
-| TIA loop margin, receive, I differential (deg) | 76.2 | 75.6 | 76.4 | 80.3 | 72.4 |
+| TIA loop margin, receive, I differential (deg) | 76.4 | 75.8 | 76.6 | 80.5 | 72.6 |
 | CM loop margin, receive, I and Q (deg) | 93.3, 90.8 | 97.0, 94.9 | 91.9, 89.4 | 95.8, 94.1 | 91.3, 88.0 |
 | CM loop gain at 10 kHz, receive, I and Q (dB) | 31.1 | 27.7 | 31.3 | 28.3 | 32.2 |
-| TIA loop margin, test, least of four halves (deg) | 52.6 | 51.2 | 55.6 | 54.5 | 51.6 |
+| TIA loop margin, test, least of four halves (deg) | 52.7 | 51.3 | 55.7 | 54.6 | 51.7 |
 | CM loop margin, test, worse of I and Q (deg) | 100.4 | 102.3 | 98.7 | 100.3 | 100.9 |
 | CM loop gain at 10 kHz, test, I and Q (dB) | 24.2 | 20.3 | 24.8 | 21.1 | 25.7 |
 
@@ -118,28 +118,29 @@ referred to the datasheet transimpedance of its corner; the slow and fast column
 self-test come from `make selftest-corners` on the same design and extraction. Margin is
 the worst distance to the limit, with the stretch goal's in parentheses.
 
-The CM trim was re-sized after that run (see Common-mode trim). The loop margins, wake-up,
-power and self-test rows, and the mismatch and test-mode rows of the second table, come
+The CM trim was re-sized after that run (see Common-mode trim). The rows of rx, stab,
+startup and the self-test, and the mismatch and test-mode rows of the second table, come
 from `signoff sim signoff/cowbiq.toml BENCH` runs of the re-sized design with the channel
-extracted the same way, at the corners and sample counts that the rows name. bb and noise
-were rerun on it too and moved by at most 0.06 dB, so their rows keep the CI run's
-figures. The model bench, the sequencer's benches and the flow were not rerun.
+extracted the same way, at the corners and sample counts that the rows name. bb, noise and
+pd were rerun on it before its last change (the preset amplifier's size), and moved by at
+most 0.06 dB and 0.02 uA, so their rows keep the CI run's figures. The model bench, the
+sequencer's benches and the flow were not rerun.
 
 | Figure | Limit | tt | slow | fast | Margin |
 |---|---|---|---|---|---|
-| Image rejection, tone 10 MHz above the LO (dB) | at least 30 | 81.1 | 84.3 | 85.7 | 51.1 |
+| Image rejection, tone 10 MHz above the LO (dB) | at least 30 | 78.8 | 82.7 | 82.6 | 48.8 |
 | Conversion transimpedance, worse of I and Q (dBohm) | at least 60 | 64.6 | 65.2 | 63.7 | 3.7 |
 | Baseband peak, 100 kHz to 18 MHz re 1 MHz (dB) | at most 1.5 | 0.39 | 0.46 | 0.32 | 1.04 |
 | Baseband droop, 100 kHz to 18 MHz re 1 MHz (dB) | at least -3 | -0.33 | -1.12 | -0.04 | 1.88 |
 | Attenuation at 80 MHz re 1 MHz (dB) | at least 16 | 21.8 | 25.6 | 18.0 | 1.95 |
 | Input noise at 1 MHz, estimate from .noise (pA/rtHz) | at most 10 | 2.9 (27 C), 3.2 (85 C) | | | 6.8 |
-| Wake-up, output CM within 10 mV (ns) | at most 500 (stretch 250) | 100 | 124 | 72 | 376 (126) |
-| Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 173 | 235 | 131 | 265 (15) |
-| Active power (mW) | at most 8 at tt | 3.28 | | | 4.72 |
+| Wake-up, output CM within 10 mV (ns) | at most 500 (stretch 250) | 73 | 128 | 49 | 372 (122) |
+| Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 165 | 237 | 127 | 263 (13) |
+| Active power (mW) | at most 8 at tt | 3.48 | | | 4.52 |
 | Power-down current (uA) | at most 10 at fast | | | 2.22 | 7.78 |
-| TIA loop phase margin (deg) | at least 45 | 76.2 | 75.6 | 76.4 | 30.6 |
+| TIA loop phase margin (deg) | at least 45 | 76.4 | 75.8 | 76.6 | 30.8 |
 | CM loop phase margin (deg) | at least 45 | 93.3 | 97.0 | 91.9 | 46.9 |
-| Bias start-up (ns) | at most 500 | 21.0 | 26.8 | 12.9 | 473 |
+| Bias start-up (ns) | at most 500 | 19.8 | 27.3 | 12.8 | 473 |
 | Self-test upper edge, 3 sigma (dB) | 1.5 to 2.5 | 1.90 to 2.15 | 1.87 to 2.12 | 1.88 to 2.14 | 0.35 |
 | Self-test lower edge, 3 sigma (dB) | -2.5 to -1.5 | -2.13 to -1.83 | -2.17 to -1.89 | -2.14 to -1.83 | 0.33 |
 | Self-test passes a good part | every sample | 20 of 20 | 20 of 20 | 20 of 20 | |
@@ -159,10 +160,10 @@ The project's own rows:
 | Image rejection over mismatch, on-state equivalent at 10 MHz, worse sideband (dB) | at least 30 | 20 samples at tt, slow and fast | 42.0 (slow) | 12.0 |
 | Receive-mode differential output offset, worse of I and Q (mV) | at most 10 | 20 samples at tt, slow and fast | 8.50 (slow) | 1.50 |
 | Test-mode offset at the window inputs, worse of I and Q (mV) | at most 6 | 20 samples at tt, slow and fast | 1.78 (slow) | 4.22 |
-| Trim range left in receive mode, mean less 3 sigma (%) | at least 10 | 20 samples at tt, slow and fast | 14.3 (slow) | 4.3 |
-| Trim range left in test mode, mean less 3 sigma (%) | at least 10 | 20 samples at tt, slow and fast | 14.3 (slow) | 4.3 |
+| Trim range left in receive mode, mean less 3 sigma (%) | at least 10 | 20 samples at tt, slow and fast | 18.2 (slow) | 8.2 |
+| Trim range left in test mode, mean less 3 sigma (%) | at least 10 | 20 samples at tt, slow and fast | 18.2 (slow) | 8.2 |
 | CM loop phase margin of the Q channel (deg) | at least 45 | tt, slow and fast | 89.4 (fast) | 44.4 |
-| TIA loop phase margin in test mode, least of the four halves (deg) | at least 45 | tt, slow and fast | 51.2 (slow) | 6.2 |
+| TIA loop phase margin in test mode, least of the four halves (deg) | at least 45 | tt, slow and fast | 51.3 (slow) | 6.3 |
 | CM loop phase margin in test mode, worse of I and Q (deg) | at least 45 | tt, slow and fast | 98.7 (fast) | 53.7 |
 | Self-test fails a part held in power-down | every sample | 20 samples at tt | 20 of 20 | |
 

@@ -118,12 +118,12 @@ bench and corner that showed them; all are schematic runs unless they say otherw
 ## CM trim out of range over mismatch
 - Seen: with the trim range as a figure (match, slow, 20 samples, the 17 whose operating point converged), what the trim could still shed in receive mode spread from -12.7 to 17.7 % of the channel current, 2.6 % on average with 9.7 % at one sigma, and it was negative in 7 samples (11 in test mode), where the CM loop can't reach VCM.
 - Cause: seven of the 48 header fingers were trim, which carried 15.4 uA of 299 uA at slow (a schematic operating point), so the trim could shed about 5 %. The replica was one finger of each channel device, whose current spread by about 8 % at one sigma. The preset amplifier's two sides also sit at unequal drain voltages, which put the replica output 4.9 to 9.1 mV above VCM at the three corners, so the replica ran 4 to 8 % above a channel finger and the trim had to shed that as well.
-- Fix: 20 of the 48 fingers are trim and the replica is eight fingers of each device. The range left then has a mean of 28.7 % and 4.8 % at one sigma at slow, so mean less 3 sigma is 14.3 % there, 22.6 % at tt and 21.4 % at fast (rows trim_rx and trim_test, at least 10 %).
+- Fix: 20 of the 48 fingers are trim and the replica is eight fingers of each device. The range left then had a mean of 28.7 % and 4.8 % at one sigma at slow, so mean less 3 sigma was 14.3 % there, 22.6 % at tt and 21.4 % at fast. With the preset amplifier at two fingers a device (below), which cuts its offset's spread by the square root of two, the sigma at slow fell to 3.8 % and mean less 3 sigma rose to 18.2 %, 24.5 % and 22.5 % (rows trim_rx and trim_test, at least 10 %).
 
 ## Test-mode CM loop dead at slow
 - Seen: in test mode the CM loop gain was -8.8 dB at 10 kHz at slow, with no crossover (stab with its test-mode pass, slow, extracted channel, before the change), against 10.9 dB in receive mode.
 - Cause: each window string sources IREF into a TIA output, so each channel's trim shed 20 uA in test mode and was left carrying 4.2 uA, about a third of its receive-mode gm.
-- Fix: an NMOS sink under each string (a self-cascode mirror behind a TEN switch) returns the string current to VSS. Both modes now hold the trim at the same point: trim_test reads within 0.2 % of trim_rx in every sample, and the test-mode CM loop gain is 20.3 to 24.8 dB at 10 kHz. At fast, where the low output sits lowest (0.26 V with the test current on), its sink still takes 9.8 uA against the string's 10.2 uA (a schematic operating point).
+- Fix: an NMOS sink under each string (a self-cascode mirror behind a TEN switch) returns the string current to VSS. Both modes now hold the trim at the same point: trim_test reads within 0.2 % of trim_rx in every sample, and the test-mode CM loop gain is 20.3 to 24.8 dB at 10 kHz. At fast, where the low output sits lowest (0.26 V with the test current on), its sink still takes 9.9 uA against the string's 10.2 uA (a schematic operating point with the sinks on their own diode, below).
 
 ## Wider trim took a test-mode half under 45 degrees
 - Seen: with 28 of 48 fingers as trim and the CMFB amplifier as it was, the Q channel's N half broken alone in test mode had 44.9 degrees at tt, and the receive-mode CM crossover rose to 9 to 12 MHz with 72 to 78 degrees of margin (stab, schematic, tt and fast).

@@ -33,6 +33,7 @@ step "model known answers in Icarus" bash tests/test_model.sh
 step "draw and extract the TIA channel" make extract
 step "signoff run tia" signoff_run tia
 step "signoff run cowbiq" signoff_run cowbiq
+step "time of each bench" python3 doc/bench_times.py build/signoff/tia/spec build/signoff/cowbiq/spec
 
 echo "=== pending (signoff/pending)"
 cat signoff/pending

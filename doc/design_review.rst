@@ -7,7 +7,9 @@ first cut found six more (F1 to F6), and the change that answered them (the TIA 
 higher loop gain with a third pole, and the RT bypass ended on the channels' own state)
 was read against the specification by a reviewer who had no part in it, who found five
 (C1 to C5). X1 records the runs at crossed corners, and S1 and S2 two findings of the
-selftest bench once the sequencer ran in it. Every case below is a fault that the
+selftest bench once the sequencer ran in it. A review of the signed-off design for every
+mode the macro runs in found M1 to M13 and L1 to L4 (the drawn channel), and the review of
+the plan for that work found P1 to P4. Every case below is a fault that the
 plan or the design had; the fix column says what the design does about it now, and the
 last column names the run that covers it and what that run showed. "signoff run" is
 the whole `signoff run signoff/cowbiq.toml` of the CI run on a clean clone, with the
@@ -323,3 +325,222 @@ other runs name their command and say schematic or extracted.
        power-down current at most 2.22 uA (ff with wcs passives, 85 C); selftest two
        samples a corner, both passing, dead part failing, edges from -2.13 to -1.89 dB
        and 1.83 to 2.12 dB.
+   * - M1
+     - The start-up bench referred the RB drop to its own final value, so a bias stuck
+       at leakage read "settled at 0 ns", and its supply-ramp case timed from the end of
+       the ramp, where a live bias also reads 0.
+     - major
+     - startup first finds the operating point from a live guess, which must lie in a
+       band around the design's bias (RB drop 20 to 200 mV, VCM 0.3 to 0.6 V), and then
+       times each event until the RB drop is within 5 % and VCM within 10 mV of it for
+       good; a bias that never gets there reads as the whole time left. The ramp case
+       times from VDD crossing 90 %. The planted fault tests/faults/startup_kick.patch
+       wires the start-up kick to vbn instead of vbp. Without the kick at all, the bias
+       still started at tt and fast (790 and 82 ns) but stayed dead at slow.
+     - startup (signoff run): 21.5, 25.5 and 13.6 ns at tt, slow and fast. With the kick
+       on vbn the bias stays dead after release at every corner and after the ramp at tt
+       and slow, and the fault is caught by startup (signoff run, faults).
+   * - M2
+     - With the release detector held off, the watchdog, a quarter unit of the bias
+       current into 0.94 pF, opened the RT bypass 372 ns after release at tt and 552 ns
+       at slow, so wake_tone missed 500 ns at slow.
+     - major
+     - The watchdog is an rppd and MIM time constant (161 kOhm, 2 pF) like the release
+       delay, so it follows the passives only. Its NOR falls 195, 241 and 313 ns after
+       release at fast, tt and slow, later than the detector (69, 96 and 135 ns) at each.
+     - make wake-backup (the receive run to 1 us on a copy with the detector's sense
+       device off, extracted channel): wake_tone 318, 415 and 258 ns and wake_cm 81, 124
+       and 67 ns at tt, slow and fast.
+   * - M3
+     - The power-down figure with the LO running (-1.73 uA) came from the 10 to 20 ns
+       window of a 20 ns run, while that current was still drifting.
+     - minor
+     - pd averages the LO-running current over the 40 LO periods from 30 to 50 ns, where
+       it moves by under 1 % between the two halves of the window, and prints both
+       figures; the row takes the larger, the current with the LO held low.
+     - pd at fast (signoff run): 2.22 uA with the LO held low, -1.81 uA with it running.
+   * - M4
+     - The mixer bench fed VGB and the TIA inputs from fixed voltages of tt, so its gate
+       levels at slow and fast, and the comments in spice/mixer.spice, were guesses.
+     - minor
+     - mixer_tb takes VCM, VGB and the drivers' enable from the bias block at its corner.
+     - make blocks and signoff sim mixer_tb at slow and fast (schematic): on-state Vgs
+       0.91, 1.02 and 1.12 V and peaks of 1.02, 1.09 and 1.19 V at slow, tt and fast; Ron
+       84, 52 and 43 ohm. The comments in spice/mixer.spice quote these.
+   * - M5
+     - The sequencer bench's abort case checked four of the six outputs, so a step
+       register not cleared on abort (INJNEG left high) passed; an unknown TEST started a
+       run; nothing stated how long TEST must stay low.
+     - minor
+     - TEST high, and only that, lets the sequencer run, so an unknown TEST holds it
+       idle. The bench checks all six outputs after two aborts (INJNEG high, and QSEL
+       high), runs 60 cycles with TEST unknown, and aborts a run with a 60 ns low pulse
+       just after a clock edge. The README gives 60 ns as TEST's minimum low time.
+     - seq_tb (signoff run): 21 cases at each parameter file, no failure. On scratch
+       copies, the step register left uncleared failed four cases and the earlier RTL
+       failed test_unknown.
+   * - M6
+     - The sequencer's constraints had no clock uncertainty, input transition or output
+       load, gave the asynchronous inputs a clock-relative delay, and nothing counted
+       unconstrained endpoints or slew, capacitance and fanout violations.
+     - minor
+     - flow/constraint.sdc adds 0.5 and 0.1 ns of setup and hold uncertainty, 0.2 ns
+       input transitions, 20 fF output loads and a fanout limit of 8; RSTN, TEST, CMPHI
+       and CMPLO get a 2 ns maximum delay to their first flop and no hold check. A false
+       path instead left the three synchroniser inputs unconstrained. flow/figures.py
+       prints the counts, and rows seq_unconstrained, seq_slew, seq_cap and seq_fanout
+       hold each at 0.
+     - seq_flow (signoff run) and tests/test_flow_figures.py.
+   * - M7
+     - No netlist had the macro's pins: the selftest bench wired the sequencer to the
+       core itself.
+     - minor
+     - spice/cowbiq.spice is the macro at its pins, the core with the sequencer through
+       d_cosim, and the selftest bench runs it, pausing CLK in a second run of the
+       sequencer for the edge sweep.
+     - selftest (signoff run).
+   * - M8
+     - In test mode the window strings sourced IREF into each TIA output, so each
+       channel's trim had to shed about 20 uA. At slow the CM loop gain at 10 kHz fell to
+       -8.8 dB and regulated nothing, and stab ran receive mode only, with the I
+       channel's CM loop alone broken.
+     - major
+     - A switched sink under each string returns its IREF to VSS, so the strings leave
+       the CM loop alone; the sinks mirror a diode of their own, because on VNREF they
+       slowed the injector and moved both self-test edges. stab breaks nine loops at
+       every corner: in receive mode the I channel's differential loop and each
+       channel's CM loop, in test mode each of the four halves alone and each channel's
+       CM loop. Rows cmfb_q_pm, tia_pm_test and cmfb_pm_test hold the new ones at 45
+       degrees or more.
+     - stab (signoff run); the CM loop gain at 10 kHz is printed for both modes and both
+       channels.
+   * - M9
+     - The trim covered about 5 % of the channel current at slow in receive mode and
+       1.5 % in test mode, while the one-finger header replica mismatched by about 8 % at
+       one sigma; match at slow left the output CM more than 20 mV off VCM in 2 of 20
+       samples, and no row ran mismatch away from tt.
+     - major
+     - 20 of the 48 header fingers trim (7 before), the replica is eight fingers of each
+       channel device, the CMFB pair is 3 um long against the wider trim, and the preset
+       amplifier runs at twice the current so the trim's capacitors follow VPRE at
+       wake-up. match prints the trim range left at balance in both modes, the smaller
+       direction of the worse channel, which is linear in mismatch; rows trim_rx and
+       trim_test hold its mean less 3 sigma over 20 samples at 10 % or more at tt, slow
+       and fast, and irr_match, offset and offset_test run there too.
+     - match (signoff run, 20 samples at each corner); make selftest-corners for the
+       self-test at slow and fast.
+   * - M10
+     - rx_post took the tone envelope as hypot(I, Q), so one channel 1.9 dB low read
+       -0.86 dB, and unequal settled amplitudes put a synthetic wake-up at 928 ns instead
+       of 106 ns.
+     - minor
+     - Each channel is read against its own settled amplitude and phase, and wake_tone is
+       the later of the two (wake_tone_i_ns and wake_tone_q_ns are printed).
+     - tests/test_rx_post.py (unequal channels in both orders, one channel low, I and Q
+       each); rx (signoff run).
+   * - M11
+     - The model's hold ended where the CM reached 10 % of a release with the mixer open,
+       and the RT bypass was not modelled, so the model's tone was within 1 dB 82, 104
+       and 55 ns after release against 186, 242 and 136 ns on transistors.
+     - major
+     - The model holds its filter for bypass_time, read from the bypass gate in a block
+       release that carries the LNTA's coupling charge (leaving it out moves the release
+       by 1.6 to 3.6 ns). The model bench makes its own whole-circuit release, which is
+       also its settled reference above the LO, and reads model and transistors with
+       rx_post's wake routine; row model_wake holds the difference within 20 ns.
+     - model (signoff run) at tt, slow and fast.
+   * - M12
+     - Nothing compared the committed model parameters with a fresh fit, an unstable pole
+       was accepted, and five model mutations (no wake hold, CM stuck at the power-down
+       level, idd swapped between modes, no comparator delay, wake_tau 1000 times too
+       slow) passed every test.
+     - major
+     - read_params refuses unstable poles, edges or levels out of order and values out
+       of range, NaN included. The model bench prints the largest difference of the
+       committed file from its fresh fit (row model_params, 1 %), tests/model_tb.sv has
+       known answers for power-down, CM wake-up, idd in each mode, the test step and the
+       comparator delay, and each mutation is a planted fault that runs the model's
+       tests.
+     - tests/test_model.sh (54 checks); faults model_no_wake_hold, model_cm_stuck,
+       model_idd_swapped, model_no_cmp_delay and model_slow_wake (signoff run).
+   * - M13
+     - The model's outputs were unbounded, I and Q shared one conversion gain, no module
+       had the macro's pins, and nothing said what the model assumes.
+     - major
+     - An output limit fitted to a large-signal run of 10 uA to 1 mA, a clamp at the
+       rails, conv_i and conv_q, the wrapper cowbiq_macro with the macro's pins, and the
+       datasheet's sections on what the model assumes and leaves out.
+     - model (signoff run), row model_swing within 0.5 dB; the swing, rails and macro
+       known answers in tests/model_tb.sv.
+   * - L1
+     - Magic gives a shorted dummy finger its whole net's area and perimeter, so the
+       merged netlist carried about 45 fF of junction that silicon does not have on each
+       X and 5 to 9 um2 on each input.
+     - minor
+     - The merge takes each shorted finger's own diffusion from the GDS
+       (layout/diffusion.py), and make extract stops when a net's AD + AS or PD + PS
+       differs from the drawing.
+     - make extract in CI (11 nets agree); tests/test_check_junctions.py, where the old
+       extraction fails.
+   * - L2
+     - The halves were unequal: IN wiring 122.8 against 150.1 fF, X to VPRE 0.21 against
+       6.84 fF, X to dio 8.05 against 0.26 fF, INN to XP 3.11 against INP to XN 0.50 fF.
+     - major
+     - Mirrored TopMetal2 lines in each MIM array, row buses in the order P, shield,
+       shared, shield, N with VPRE, dio and vtrim each between VSS shields, mirrored trunk
+       groups, and VSS lines framing each array. benches/tia_caps.py prints each half's
+       wiring plus junction capacitance and couplings.
+     - The tia_caps rows of signoff/tia.toml (signoff run of tia): every P-to-N
+       difference at 1 fF or less and every coupling to VPRE, dio, vtrim and the logic
+       nets under 1 fF.
+   * - L3
+     - Inverter rows ended on the P half at both ends, the header and trim row had no end
+       dummies, the block had no guard ring for its place beside the LO drivers, and the
+       README's height was not the script's.
+     - minor
+     - ABBA BAAB units, an off dummy at each end of the header row, a ptap ring around
+       the block and ntap rings around both PMOS wells; the README takes the size from
+       the script's output.
+     - signoff run of tia (DRC, LVS).
+   * - L4
+     - The redraw moved the filter edges (droop at slow and 85 C from -1.73 to
+       -1.84 dB, atten80 at fast and -40 C from 17.26 to 17.62 dB), and full-height trunks
+       slowed wake_cm at tt from 100 to 119 ns.
+     - minor
+     - Cin, CL and Co re-centred on bb at slow and fast (units of 45.4, 18.65 and
+       11.7 um), and each trunk spans only its own net's junctions.
+     - bb_droop_temp and atten80_temp (signoff run); rx (signoff run).
+   * - P1
+     - Moving every mismatch row to slow and fast, self-test included, adds about 100 CPU
+       minutes, so CI would take 21 to 29 minutes on 8 cores.
+     - major
+     - Mismatch at slow and fast runs on operating-point and AC benches only; the
+       self-test's 20 samples at slow and fast stay in make selftest-corners; every bench
+       has a CPU budget (minutes), the two longest start first, and the selftest bench
+       runs at a 4 ns step (40 % less CPU, edges within 0.001 dB).
+     - CI's "time of each bench" step (doc/bench_times.py) and its wall time, in the
+       README.
+   * - P2
+     - A row that asks the CM loop to be alive in all of 20 samples passes most seed sets
+       with a trim of two sigma, and stab broke only the I channel's CM loop.
+     - major
+     - As M8 and M9: the trim range left, linear in mismatch, at 3 sigma over 20
+       samples at three corners, and stab breaks each channel and each half.
+     - trim_rx, trim_test, cmfb_q_pm, tia_pm_test and cmfb_pm_test (signoff run).
+   * - P3
+     - A model wake-up row within 10 % is 13 ns at fast, under one time constant of the
+       LNTA coupling charge, which a block run with the mixer open does not carry; a
+       whole-circuit release run adds about 5 CPU minutes a corner.
+     - major
+     - As M11: within 20 ns, the same wake routine on both, the release run doubling as
+       the reference above the LO, the block run given the RF-side charge, and a
+       measured budget of 25 minutes.
+     - model_wake (signoff run).
+   * - P4
+     - Per-half capacitance with the MIMs hides a 20 % wiring difference, an absolute
+       1 fF bound on X to vsp can never pass (about 20 fF a half by design), and the
+       cross-half couplings were left out.
+     - medium
+     - As L2: wiring plus junction per half, P-to-N differences at 1 fF or less with the
+       cross-half pairs, absolute bounds only for the shielded and logic nets.
+     - The tia_caps rows (signoff run of tia).

@@ -350,8 +350,8 @@ other runs name their command and say schematic or extracted.
        release at fast, tt and slow, later than the detector (69, 96 and 135 ns) at each.
      - make wake-backup (the receive run to 1 us on a copy with the detector's sense
        device off, extracted channel, final design): wake_tone 331, 430 and 266 ns and
-       wake_cm 116, 130 and 79 ns at tt, slow and fast. Before the change wake_tone was
-       over 500 ns at slow.
+       wake_cm 116, 130 and 79 ns at tt, slow and fast. With the old watchdog the
+       bypass alone opened 552 ns after release at slow (a scratch baseband run).
    * - M3
      - The power-down figure with the LO running (-1.73 uA) came from the 10 to 20 ns
        window of a 20 ns run, while that current was still drifting.

@@ -545,3 +545,9 @@ other runs name their command and say schematic or extracted.
      - As L2: wiring plus junction per half, P-to-N differences at 1 fF or less with the
        cross-half pairs, absolute bounds only for the shielded and logic nets.
      - The tia_caps rows (signoff run of tia).
+   * - D1
+     - Power-down row stale (2.22 uA) and silent that it counts VDD alone; on-state
+       equivalent undescribed.
+     - minor
+     - Final figure, named as VDD current beside IREF's 10 uA; equivalent described.
+     - model bench ipd at fast (make model-params).

@@ -121,10 +121,19 @@ the worst distance to the limit, with the stretch goal's in parentheses.
 The CM trim was re-sized after that run (see Common-mode trim). The rows of rx, stab,
 startup and the self-test, and the mismatch and test-mode rows of the second table, come
 from `signoff sim signoff/cowbiq.toml BENCH` runs of the re-sized design with the channel
-extracted the same way, at the corners and sample counts that the rows name. bb, noise and
-pd were rerun on it before its last change (the preset amplifier's size), and moved by at
-most 0.06 dB and 0.02 uA, so their rows keep the CI run's figures. The model bench, the
-sequencer's benches and the flow were not rerun.
+extracted the same way, at the corners and sample counts that the rows name. bb and noise
+were rerun on it before its last change (the preset amplifier's size), and moved by at
+most 0.06 dB, so their rows keep the CI run's figures. The power-down row is the model
+bench's ipd at fast from `make model-params` on the final design: the current from VDD
+alone, with IREF fed from a supply of its own, the larger of LO running and LO held low.
+IREF's 10 uA is sunk to VSS in addition. The model bench's other rows, the sequencer's
+benches and the flow were not rerun.
+
+The baseband rows are AC runs through the mixer's on-state equivalent. Each TIA input sees
+one switch of the mixer's size held on at VGB plus the coupled LO pulse, the LNTA's Norton
+resistance times four, and a charge term f_LO C_RF from each path to the one before it,
+where C_RF is the RF node's capacitance (0.29 pF: the LNTA's 0.2 pF, the switches and
+wiring).
 
 | Figure | Limit | tt | slow | fast | Margin |
 |---|---|---|---|---|---|
@@ -137,7 +146,7 @@ sequencer's benches and the flow were not rerun.
 | Wake-up, output CM within 10 mV (ns) | at most 500 (stretch 250) | 73 | 128 | 49 | 372 (122) |
 | Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 165 | 237 | 127 | 263 (13) |
 | Active power (mW) | at most 8 at tt | 3.48 | | | 4.52 |
-| Power-down current (uA) | at most 10 at fast | | | 2.22 | 7.78 |
+| Power-down current from VDD (uA) | at most 10 at fast | | | 2.57 | 7.43 |
 | TIA loop phase margin (deg) | at least 45 | 76.4 | 75.8 | 76.6 | 30.8 |
 | CM loop phase margin (deg) | at least 45 | 93.3 | 97.0 | 91.9 | 46.9 |
 | Bias start-up (ns) | at most 500 | 19.8 | 27.3 | 12.8 | 473 |

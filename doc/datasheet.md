@@ -89,7 +89,7 @@ samples, each referred to its corner's test-mode transimpedance.
 | Wake-up, output CM within 10 mV (ns) | at most 500 (stretch 250) | 100 | 124 | 72 | rx, extracted TIA |
 | Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 173 | 235 | 131 | rx, extracted TIA |
 | Active power, LO drivers included (mW) | at most 8 at tt | 3.28 | | | rx, extracted TIA |
-| Power-down current (uA) | at most 10 at fast | | | 2.22 | pd, extracted TIA |
+| Power-down current from VDD (uA) | at most 10 at fast | | | 2.57 | model bench at fast, `make model-params` on the final design, extracted TIA |
 | TIA loop phase margin (deg) | at least 45 | 75.9 | 75.5 | 75.9 | stab, extracted TIA |
 | CM loop phase margin (deg) | at least 45 | 105.4 | 111.9 | 104.4 | stab, extracted TIA |
 | Bias start-up (ns) | at most 500 | 21.0 | 26.8 | 12.9 | startup, extracted TIA |
@@ -107,6 +107,12 @@ samples, each referred to its corner's test-mode transimpedance.
 | Committed model parameters against the fresh fit (%) | at most 1 | 3e-07 | 3e-07 | 4e-07 | model, signoff sim |
 | Sequencer bench failures, and unknown outputs in reset | 0 | 0 and 0 | | | seq_tb, model parameters of all three corners |
 | Sequencer route violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, 39.14, 0.115 | | | seq_flow, slow and fast with 5 % derate |
+
+The baseband rows are AC runs through the mixer's on-state equivalent. Each TIA input sees
+one switch of the mixer's size held on at VGB plus the coupled LO pulse, the LNTA's Norton
+resistance times four, and a charge term f_LO C_RF from each path to the one before it,
+where C_RF is the RF node's capacitance (0.29 pF: the LNTA's 0.2 pF, the switches and
+wiring).
 
 The slow and fast self-test columns come from `make selftest-corners` (20 mismatch samples
 at each corner, sequencer in the loop, same design). The image
@@ -169,9 +175,11 @@ spread of the edges over mismatch is in the performance table.
 
 ## Power-down and wake-up
 
-With PD high the analog core draws only leakage, the LO drivers hold low and the mixer is
-open. The outputs sit at ground and CMPHI and CMPLO are low. IREF must stay connected, and
-it is sunk to VSS in power-down as well.
+With PD high the analog core draws only leakage from VDD, and IREF's 10 uA is still sunk
+to VSS in addition. IREF must stay connected. The LO drivers hold low and the mixer is
+open. The outputs sit at ground and CMPHI and CMPLO are low. The power-down row counts the
+VDD current alone, with IREF fed from a supply of its own, and is the larger of LO running
+and LO held low.
 
 When PD falls, the bias starts in about 20 ns. A switch across each RT makes every TIA half
 a diode-connected inverter, so Cin and CL charge to VCM within tens of nanoseconds. A

@@ -119,7 +119,7 @@ other runs name their command and say schematic or extracted.
      - minor
      - IREF is sunk to VSS through a diode that is always on; the bench feeds it from
        its own supply.
-     - pd at fast (signoff run): 2.22 uA with the LO stopped, -1.73 uA with it
+     - pd at fast (signoff run): 2.57 uA with the LO stopped, -1.46 uA with it
        running, since the LO sources return charge into VDD through the driver inputs;
        the figure is the larger. The IREF pin sits at 0.42 V.
    * - 10
@@ -359,7 +359,7 @@ other runs name their command and say schematic or extracted.
      - pd averages the LO-running current over the 40 LO periods from 30 to 50 ns, where
        it moves by under 1 % between the two halves of the window, and prints both
        figures; the row takes the larger, the current with the LO held low.
-     - pd at fast (signoff run): 2.22 uA with the LO held low, -1.81 uA with it running.
+     - pd at fast (signoff run): 2.57 uA with the LO held low, -1.46 uA with it running.
    * - M4
      - The mixer bench fed VGB and the TIA inputs from fixed voltages of tt, so its gate
        levels at slow and fast, and the comments in spice/mixer.spice, were guesses.
@@ -550,4 +550,4 @@ other runs name their command and say schematic or extracted.
        equivalent undescribed.
      - minor
      - Final figure, named as VDD current beside IREF's 10 uA; equivalent described.
-     - model bench ipd at fast (make model-params).
+     - pd at fast (signoff run): 2.57 uA.

@@ -89,7 +89,7 @@ samples, each referred to its corner's test-mode transimpedance.
 | Wake-up, output CM within 10 mV (ns) | at most 500 (stretch 250) | 100 | 124 | 72 | rx, extracted TIA |
 | Wake-up, 10 MHz tone within 1 dB (ns) | at most 500 (stretch 250) | 173 | 235 | 131 | rx, extracted TIA |
 | Active power, LO drivers included (mW) | at most 8 at tt | 3.28 | | | rx, extracted TIA |
-| Power-down current from VDD (uA) | at most 10 at fast | | | 2.57 | model bench at fast, `make model-params` on the final design, extracted TIA |
+| Power-down current from VDD (uA) | at most 10 at fast | | | 2.57 | pd, extracted TIA, CI run of 2026-12-21 on the final design |
 | TIA loop phase margin (deg) | at least 45 | 75.9 | 75.5 | 75.9 | stab, extracted TIA |
 | CM loop phase margin (deg) | at least 45 | 105.4 | 111.9 | 104.4 | stab, extracted TIA |
 | Bias start-up (ns) | at most 500 | 21.0 | 26.8 | 12.9 | startup, extracted TIA |
@@ -179,7 +179,8 @@ With PD high the analog core draws only leakage from VDD, and IREF's 10 uA is st
 to VSS in addition. IREF must stay connected. The LO drivers hold low and the mixer is
 open. The outputs sit at ground and CMPHI and CMPLO are low. The power-down row counts the
 VDD current alone, with IREF fed from a supply of its own, and is the larger of LO running
-and LO held low.
+(-1.46 uA at fast, as the LO sources return charge into VDD through the drivers' inputs)
+and LO held low (2.57 uA).
 
 When PD falls, the bias starts in about 20 ns. A switch across each RT makes every TIA half
 a diode-connected inverter, so Cin and CL charge to VCM within tens of nanoseconds. A

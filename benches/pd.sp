@@ -40,12 +40,11 @@ cadc4 outqn 0 0.5p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-* With the LO running, the LO sources return charge into VDD through the drivers' LO
-* inputs, so the net supply current can fall below the static leakage. The figure is the
-* larger of the two, the worst the supply can see in power-down. With the LO running the
-* current drifts by about 5 % over the first 40 ns after the LO starts, so it is averaged
-* over the 40 LO periods from 30 to 50 ns. The change from the first half of that window
-* to the second is printed as its drift.
+* With the LO running, every LO edge moves gate charge into and out of VDD, and at this
+* 5 ps Gear step the few uA left on average are below the integration error, so the
+* LO-running figure is not a measure of the current. The figure is the larger of the two.
+* The LO-running case is averaged over the 40 LO periods from 30 to 50 ns, and the change
+* from the first half of that window to the second is printed as its drift.
 save vdd#branch iref
 set worst = -1e9
 foreach run 1 0

@@ -119,9 +119,8 @@ other runs name their command and say schematic or extracted.
      - minor
      - IREF is sunk to VSS through a diode that is always on; the bench feeds it from
        its own supply.
-     - pd at fast (signoff run): 2.57 uA with the LO stopped, -1.46 uA with it
-       running, since the LO sources return charge into VDD through the driver inputs;
-       the figure is the larger. The IREF pin sits at 0.42 V.
+     - pd at fast (signoff run): 2.57 uA with the LO stopped. The IREF pin sits at
+       0.42 V.
    * - 10
      - A synchronous reset can't clear the sequencer while CLK is stopped, so TMODE
        could power up high.
@@ -353,13 +352,12 @@ other runs name their command and say schematic or extracted.
        wake_cm 116, 130 and 79 ns at tt, slow and fast. With the old watchdog the
        bypass alone opened 552 ns after release at slow (a scratch baseband run).
    * - M3
-     - The power-down figure with the LO running (-1.73 uA) came from the 10 to 20 ns
-       window of a 20 ns run, while that current was still drifting.
+     - The power-down figure with the LO running came from the 10 to 20 ns window of a
+       20 ns run, while the figure read at the 5 ps step was still drifting.
      - minor
-     - pd averages the LO-running current over the 40 LO periods from 30 to 50 ns, where
-       it moves by under 1 % between the two halves of the window, and prints both
-       figures; the row takes the larger, the current with the LO held low.
-     - pd at fast (signoff run): 2.57 uA with the LO held low, -1.46 uA with it running.
+     - pd averages the LO-running current over the 40 LO periods from 30 to 50 ns and
+       prints both figures; the row takes the larger, the current with the LO held low.
+     - pd at fast (signoff run): 2.57 uA with the LO held low.
    * - M4
      - The mixer bench fed VGB and the TIA inputs from fixed voltages of tt, so its gate
        levels at slow and fast, and the comments in spice/mixer.spice, were guesses.
@@ -551,3 +549,9 @@ other runs name their command and say schematic or extracted.
      - minor
      - Final figure, named as VDD current beside IREF's 10 uA; equivalent described.
      - pd at fast (signoff run): 2.57 uA.
+   * - D2
+     - Documents gave -1.46 uA with the LO running as charge returned into VDD; it is
+       integration error at pd's 5 ps Gear step.
+     - minor
+     - That figure and its reason dropped.
+     - pd at fast (signoff run): 2.57 uA, LO held low.

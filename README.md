@@ -126,10 +126,9 @@ were rerun on it before its last change (the preset amplifier's size), and moved
 most 0.06 dB, so their rows keep the CI run's figures. The power-down row comes from pd in
 a CI run of the test command on a clean clone of the final design (2026-12-21, SIGNOFF
 PASS): the current from VDD alone, with IREF fed from a supply of its own, 2.57 uA with
-the LO held low and -1.46 uA with it running, of which the row takes the larger. IREF's
-10 uA is sunk to VSS in addition. The model bench's ipd at fast from `make model-params`
-on the final design is the same 2.57 uA. The model bench's other rows, the sequencer's
-benches and the flow were not rerun.
+the LO held low. IREF's 10 uA is sunk to VSS in addition. The model bench's ipd at fast
+from `make model-params` on the final design is the same 2.57 uA. The model bench's other
+rows, the sequencer's benches and the flow were not rerun.
 
 The baseband rows are AC runs through the mixer's on-state equivalent. Each TIA input sees
 one switch of the mixer's size held on at VGB plus the coupled LO pulse, the LNTA's Norton

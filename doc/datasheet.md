@@ -178,9 +178,8 @@ spread of the edges over mismatch is in the performance table.
 With PD high the analog core draws only leakage from VDD, and IREF's 10 uA is still sunk
 to VSS in addition. IREF must stay connected. The LO drivers hold low and the mixer is
 open. The outputs sit at ground and CMPHI and CMPLO are low. The power-down row counts the
-VDD current alone, with IREF fed from a supply of its own, and is the larger of LO running
-(-1.46 uA at fast, as the LO sources return charge into VDD through the drivers' inputs)
-and LO held low (2.57 uA).
+VDD current alone, with IREF fed from a supply of its own, and the LO held low (2.57 uA at
+fast).
 
 When PD falls, the bias starts in about 20 ns. A switch across each RT makes every TIA half
 a diode-connected inverter, so Cin and CL charge to VCM within tens of nanoseconds. A
